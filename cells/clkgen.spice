@@ -1,0 +1,55 @@
+* clkgen two-phase clock generator
+
+.subckt clkgen CLK TRK TRKB HLD HLDB BGND PCK PCKB VDD VSS
+
+* filter the clock input
+* The first stage has a single input, so its switches turn off before the other
+* side conducts and lift their drains by Ron*Cgd*dV/dt (near 20 ps at ss_cold).
+* A 60 ns input time constant keeps that below 0.3 mV at every corner.
+XRIN CLK c0 VSS sky130_fd_pr__res_high_po_0p35 l=600 $ about 560 kohm
+XCIN c0 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ about 100 fF
+cwire_c0 c0 VSS 2f
+
+* split the clock into p1 and n1
+* Every MIM has its bottom plate on VSS, so its plate parasitic is shorted out.
+XP1S p1s c0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L, Ron*Cgd grows as L squared
+XP1C p1 VSS p1s VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds p1s a threshold off VSS while the switch is off
+XR1A p1 BGND VSS sky130_fd_pr__res_high_po_0p35 l=150 $ limits the crowbar to about 10 uA
+XR1B BGND n1 VSS sky130_fd_pr__res_high_po_0p35 l=20 $ keeps BGND near 10 percent of VDD while both sides conduct
+XN1C n1 VDD n1s VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1s a threshold off VDD while the switch is off
+XN1S n1s c0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L
+XCP1 p1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 $ absorbs the cascode channel charge at turn-on
+XCN1 n1 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ absorbs the cascode channel charge at turn-on
+cwire_p1s p1s VSS 1f
+cwire_n1s n1s VSS 1f
+cwire_p1 p1 VSS 2f
+cwire_n1 n1 VSS 2f
+cwire_bgnd BGND VSS 2f
+
+* copy p1 and n1 to the hold-side outputs
+* HLD and PCK are delayed so that at ss_cold, where the first stage turns both
+* sides over at nearly the same input level, they still fall before TRKB.
+XRTB p1 TRKB VSS sky130_fd_pr__res_high_po_0p35 l=150 $ about 3 ns into 20 fF
+XRH n1 HLD VSS sky130_fd_pr__res_high_po_0p35 l=250 $ about 5 ns into 20 fF
+XRPK n1 PCK VSS sky130_fd_pr__res_high_po_0p35 l=100 $ matches HLD into 50 fF
+cwire_trkb TRKB VSS 2f
+cwire_hld HLD VSS 2f
+cwire_pck PCK VSS 2f
+
+* drive TRK and HLDB
+* n1 falls before p1 and rises after it, so each switch here turns off only
+* while the other side already draws current through XR2, and the IR drop
+* keeps its drain inside the rails.
+XP2S p2s n1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L
+XP2C HLDB VSS p2s VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, HLDB load absorbs its charge
+XR2 HLDB TRK VSS sky130_fd_pr__res_high_po_0p35 l=150 $ about 140 kohm, sets the late TRK and HLDB edges
+XN2C TRK VDD n2s VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, TRK load absorbs its charge
+XN2S n2s p1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L
+XRPKB HLDB PCKB VSS sky130_fd_pr__res_high_po_0p35 l=20 $ isolates the 50 fF PCKB load
+cwire_p2s p2s VSS 1f
+cwire_n2s n2s VSS 1f
+cwire_hldb HLDB VSS 2f
+cwire_trk TRK VSS 2f
+cwire_pckb PCKB VSS 2f
+
+.ends clkgen

@@ -1,0 +1,74 @@
+* shifter level shifter
+
+.subckt shifter TRK TRKB LSO LSOB VTAP VPUMP VDD VSS
+
+* buffer the 1.8 V clocks
+* A long pull-up delays the hold-entry flip by a few ns, so the lift's gate kick
+* reaches VIN after the core has turned the switch off.
+XMTRKP trk_inv TRK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, fast fall
+XMTRKN trk_inv TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip point near VDD/2
+XMTRKBP trkb_inv TRKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as TRK
+XMTRKBN trkb_inv TRKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* derive both latch drives from TRK
+* The two drives are complementary and both follow TRK, so the latch flips on TRK's edges.
+* Driving the two sides from TRK and TRKB would turn both pull-downs on during the clock non-overlap.
+* The drive NMOS are long to slow the falling edges. While VTAP is still low at start-up the
+* cascodes are off, and a fast turn-off dumps enough channel charge to forward-bias the pull-down drain.
+XMTDP track_drive trk_inv VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the edge
+XMTDN track_drive trk_inv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to slow the falling edge
+XMHDP hold_drive track_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHDN hold_drive track_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to slow the falling edge
+
+* pull lso_n down in hold
+XMDOWN down_lso_n hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the cascoded pull-up at ff
+
+* pull lsob_n down in track, only while TRKB is low
+XMDOWNB down_lsob_n track_drive enable_lsob_n VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider to match the single pull-down
+XMENABLE enable_lsob_n trkb_inv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sits at the bottom, so TRK's edges do not kick trkb_inv
+
+* clamp the enable node in hold
+* Without it the node floats and TRKB's rise kicks it about 0.2 V below ground.
+XMCLAMP enable_lsob_n hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds charge
+
+* cascode the pull-downs
+XMCASN lso_n VTAP down_lso_n VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its overlap to VTAP steadies the pull-down drain
+XMCASNB lsob_n VTAP down_lsob_n VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode the pull-ups
+XMCASP lso_n VDD up_lso_n up_lso_n sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ limits the fight current
+XMCASPB lsob_n VDD up_lsob_n up_lsob_n sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cross-couple the latch on VPUMP
+XMLATCH up_lso_n lsob_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate swings the full VPUMP
+XMLATCHB up_lsob_n lso_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold the low latch node
+* The keepers absorb the gate kick of the pull-downs, which would otherwise push a latch node
+* below ground and put more than 5.5 V across the PMOS gates at ff.
+XMKEEP lso_n lsob_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, regenerative
+XMKEEPB lsob_n lso_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drive the outputs
+* Buffering keeps the 20 fF load off the latch nodes, which cuts the latch crowbar charge.
+XMLSOP LSO lso_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum that settles 20 fF in time at ss
+XMLSON LSO lso_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLSOBP LSOB lsob_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLSOBN LSOB lsob_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimate wiring
+Cwire_trk_inv trk_inv VSS 2f
+Cwire_trkb_inv trkb_inv VSS 2f
+Cwire_track_drive track_drive VSS 2f
+Cwire_hold_drive hold_drive VSS 2f
+Cwire_enable_lsob_n enable_lsob_n VSS 1f
+Cwire_down_lso_n down_lso_n VSS 1f
+Cwire_down_lsob_n down_lsob_n VSS 1f
+Cwire_up_lso_n up_lso_n VSS 1f
+Cwire_up_lsob_n up_lsob_n VSS 1f
+Cwire_lso_n lso_n VSS 1f
+Cwire_lsob_n lsob_n VSS 1f
+Cwire_lso LSO VSS 2f
+Cwire_lsob LSOB VSS 2f
+
+.ends shifter

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the plan and the kit's model files, with hand calculation and no simulation. Each finding below was fixed in the plan, and the table names the row or run that covers it. A second reading of the plan raised three more cases (C1 to C3), each checked against the circuit as built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the end of track the feedback NMOS still holds PG at VIN, so the gate PMOS stays on while G is discharged and drains C3 through the lift gate; in hold PG floats and a static path runs from VDD through the precharge, CT, the gate PMOS and the discharge.
+     - serious
+     - A PMOS from CT to PG (well on CT, gate LSOB) resets PG in hold. The turn-on capacitor's drive (TON) rises at the fall of TRK and kicks PG up to CT, so the gate PMOS is off before G is discharged. The feedback NMOS is a weak keeper, so the kick holds until G has fallen.
+     - supply_current (thd bench, tt); gate_in_hold, G's highest voltage while holding (thd bench, every corner)
+   * - R2
+     - Ground-referenced load on CT and G (the gate PMOS n-well, junctions, wiring) takes charge that C3 must lift by VIN, so the boost ratio falls to 0.81 to 0.84 at 3.5 V.
+     - serious
+     - C3 is sized at VIN = 3.5 V, VDD = 1.62 V and the MIM at cap high and low, with the n-well and junction loads on CT and G in the netlist as wire loads.
+     - boost_ratio (vgs bench, every corner); vgs (ss_cold), both read over the staircase up to 3.5 V
+   * - R3
+     - A ratio-set second pump stage whose transfer gates swing only k VDD cannot switch itself at ss_cold.
+     - serious
+     - Every transfer device gets a full VDD gate swing from its own gate-drive capacitors, the NMOS sit in isolated p-wells on their stage input, and k is set from both ends of the window.
+     - pump_min (ss_cold), pump_settle (every corner), pump_max (ff_hot); the sf and fs crossings are not run yet and stand in signoff/pending
+   * - R4
+     - The linearity budget does not close when harmonics of one order add in amplitude, and the p-well grounding kick had no budget of its own.
+     - serious
+     - The switch is sized from settling (27 um at 0.5 um, VOUT on the inner diffusion of two fingers), and harmonics are budgeted linearly to about 0.7 mV.
+     - thd (every corner), thd_tt; the model's kick term and model_thd_tt are not built yet and stand in signoff/pending
+   * - R5
+     - A body held between VIN and VOUT forward-biases the switch's junction by 0.3 to 0.6 V on a full-scale step at ff_hot.
+     - serious
+     - BODY is grounded through all of hold, so each track starts from 0 V, and its tie to VIN (an NMOS of 0.42 um by 16 um gated by G) is slower than the hold node.
+     - junction_forward (stress bench, ff_hot), with full-scale steps both ways at the track edge
+   * - R6
+     - The 1.8 V stress row has no margin at 1.98 V, so Miller feedthrough of a few millivolts fails it.
+     - serious
+     - Every gate of a 5 V device is driven by a small g5v0d10v5 inverter on VDD inside its own block, and the clock generator slows CLK with a kit RC and keeps its internal edges near 10 ns. Stress figures are printed to the nearest millivolt.
+     - stress_lv (stress bench, ff_hot)
+   * - R7
+     - At start-up with the input at 3.5 V, the lift PMOS is on and the bottom-plate reset grounds CB, so the input draws milliamps.
+     - minor
+     - The bottom-plate reset has a second NMOS in series, gated by LSO, and every bench clocks for 20 us before it measures.
+     - startup_input_current (stress bench, ff_hot)
+   * - R8
+     - The feedback NMOS with its body on VSS lets go of PG above an input of 1.6 to 2.5 V.
+     - minor
+     - Its own p-well, first planned on CB and now on BODY (see C3).
+     - vgs (ss_cold) over the whole staircase
+   * - R9
+     - The precharge NMOS with its body on VSS is short of drive at ss_cold.
+     - minor
+     - Its p-well is isolated and tied to VDD, its source in hold, so it keeps its full overdrive. Its gate BOOT falls with PCK, before TRK rises.
+     - boost_ratio and vgs (ss_cold)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With CLK stopped for milliseconds VPUMP decays, LSO drifts down, the lift PMOS turns on while both bottom-plate reset NMOS still conduct, and the held-off input draws current to ground.
+     - serious
+     - Not fixed yet. A timed reset pulse early in each hold would leave no path to VSS.
+     - open, listed in signoff/pending with a leak run that starts from a decayed VPUMP
+   * - C2
+     - An input that falls fast in mid-track leaves BODY above VIN, since the slow tie only protects rising inputs.
+     - serious
+     - Not fixed yet. A one-way fast discharge path from BODY to VIN is needed.
+     - open, listed in signoff/pending with mid-track steps for the stress bench
+   * - C3
+     - With the feedback NMOS's p-well on CB, PG pulled below CB at the first track of start-up forward-biases that well.
+     - serious
+     - The feedback NMOS's p-well is tied to BODY, which is 0 V until the bootstrap works, and BGND grounds BODY before HLD pulls CB low.
+     - junction_forward (stress bench, from the first clock edge with the input at 3.5 V)

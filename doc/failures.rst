@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations at tt unless the entry says otherwise.
+
+Body tie too fast
+-----------------
+
+The switch body's tie to VIN (an NMOS of 0.42 um by 8 um gated by G) charged BODY with a time constant of about 10 ns, against the 20 ns (five times the hold node's) that keeps BODY below VOUT on a rising step. The tie was lengthened to 16 um.
+
+CB released before the gate PMOS turned off
+--------------------------------------------
+
+The core first took its discharge and turn-on drives from TRKB, whose edges from the clock generator last 25 to 44 ns, while the level shifter flips on TRK. At the end of track the lift gate let go of CB before the gate PMOS was off, so the discharge of G pulled CT and the floating CB down together and drained C3. Both drives now follow TRK through the core's own inverters, so the turn-off starts before the shifter flips.
+
+PG forward-biased into the CT well
+----------------------------------
+
+A strong bottom-plate reset (two NMOS of 3 um) pulled CB and CT down by 3 V in about a nanosecond at the start of hold. PG, held by the 120 fF turn-on capacitor, could not follow through the PG reset PMOS, and its drain junction in the CT well conducted at 0.95 V. The reset devices are now 1 um by 1 um, so CT falls over about 10 ns, and the PG reset PMOS is 2 um wide.
+
+Reset stack node kicked below VSS
+---------------------------------
+
+The node between the two bottom-plate reset NMOS floats in track, and LSO's fall by VPUMP at the start of track coupled it to -0.49 V, forward-biasing the reset NMOS's source junction. A 35 fF kit MIM capacitor from that node to VSS holds the kick near 0.15 V.
+
+Control-section comparison read as a redirection
+------------------------------------------------
+
+The THD bench masked G with ``v(hld) > 0.5*v(vdd)`` in its control section, where ngspice takes ``>`` as an output redirection, so the measure of G in hold found no vector. The bench uses the ``gt`` operator.
