@@ -27,3 +27,18 @@ Control-section comparison read as a redirection
 ------------------------------------------------
 
 The THD bench masked G with ``v(hld) > 0.5*v(vdd)`` in its control section, where ngspice takes ``>`` as an output redirection, so the measure of G in hold found no vector. The bench uses the ``gt`` operator.
+
+Whole-circuit transient stalled
+-------------------------------
+
+With the pump's first cut in place, a 21 us testbench had not finished after 15 minutes. Two causes were found by shortening the run until it finished. The kit's pw2dn diode model, placed where a p-well and its deep n-well sit on the same node or on the pump's stage-2 well, stalled the time step, so the shorted diodes were removed and the stage-2 deep n-well was tied to VTAP with its p-well. The trapezoidal method then still stalled while the level shifter's latch resolved during pump start-up, and gear integration (set for every testbench in `signoff/sampler.toml`) runs the 149 us THD testbench in about a minute and a half.
+
+Lift gate kick reaching the held sample
+---------------------------------------
+
+With the real pump in place, THD at tt fell to -59.2 dB, with sample errors scattered between -16 and +29 mV. The level shifter flipped the lift gate about 1 ns after the core began to discharge G, and the gate kick of the lift devices reached VIN through the 1 kohm source while the switch was still on. Lengthening the pull-up of the shifter's TRK input inverter to 3 um delays the hold-entry flip, and THD at tt is -66.7 dB (thd testbench, schematic). A 8 um pull-up made it worse (-61.3 dB), so the interaction between the switch's turn-off and the lift's release is not yet understood, and the remaining scatter of a few millivolts comes from it.
+
+Pump start-up forward bias
+--------------------------
+
+At the first clock edges the pump's flying nodes fall below their VDD or VTAP p-wells and outrun their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C (pump block testbench, schematic), and VTAP goes to about -1 V in the first microsecond. A switched p-well was tried and stalled ngspice. This is not fixed, and junction_forward stands in `signoff/pending` while it fails.
