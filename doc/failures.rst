@@ -42,3 +42,8 @@ Pump start-up forward bias
 --------------------------
 
 At the first clock edges the pump's flying nodes fall below their VDD or VTAP p-wells and outrun their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C (pump block testbench, schematic), and VTAP goes to about -1 V in the first microsecond. A switched p-well was tried and stalled ngspice. This is not fixed, and junction_forward stands in `signoff/pending` while it fails.
+
+LSO lifted above VPUMP by an input step
+---------------------------------------
+
+At ff_hot a full-scale input step at the track edge couples through the lift PMOS's gate into LSO, which the shifter's minimum output PMOS (0.42 um) holds only weakly, and 5.626 V appears across the LSO output NMOS (stress testbench, schematic). Two attempts were run outside CI on the stress testbench at ff_hot and the pump testbench at ss_cold. With output PMOS of 1.5 um and NMOS of 1 um the stress fell to 5.469 V, but the extra crowbar charge pulled VPUMP's minimum at ss_cold to 4.1996 V, under the 4.2 V limit, and THD at tt to -64.9 dB. With 1 um and 0.6 um the stress was 5.456 V, and the pump run at ss_cold did not finish in 13 minutes, so that attempt is unverified. The committed shifter keeps the minimum buffers, and stress_hv stands in `signoff/pending`.

@@ -13,7 +13,29 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 
 ## Results
 
-RESULTS_TABLE
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of this commit's design on 2026-12-24. Every figure comes from the schematic (the five blocks as transistors with estimated wire loads, nothing extracted), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The gate drive under mismatch is not measured because three of its eight seeds stall ngspice, and the model's rows wait for the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -60.511 | dB | ff_hot | -73.516 | -60.511 | missed on the schematic |
+| THD of the held samples at typical | at most -62 | -66.669 | dB | tt | -66.669 | -66.669 | met on the schematic |
+| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4336 | V | ss_cold | 1.4336 | 1.4336 | met on the schematic |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 |  | V |  |  |  | not measured |
+| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8849 |  | ss_cold | 0.8849 | 0.9038 | met on the schematic |
+| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met on the schematic |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.626 | V | ff_hot | 5.626 | 5.626 | missed on the schematic |
+| Largest forward bias of any junction | at most 0.3 | 1.029 | V | ff_hot | 1.029 | 1.029 | missed on the schematic |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 1.4663 | nA | ff_hot | 1.4663 | 1.4663 | met on the schematic |
+| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.06 | mV | ss_cold | 0.06 | 0.06 | met on the schematic |
+| Average supply current at 1 MS/s | at most 20 | 7.822 | uA | tt | 7.822 | 7.822 | met on the schematic |
+| Pump output while the level shifter switches | at least 4.2 | 4.2888 | V | ss_cold | 4.2888 | 4.2888 | met on the schematic |
+| Pump start-up, from the first clock edge | at most 20 | 13.366 | us | ss_cold | 10.283 | 13.366 | met on the schematic |
+| Model THD of the test signal | at most -62 |  | dB |  |  |  | not measured |
+| Model SNDR at 476.5625 kHz, long record | at least 62 |  | dB |  |  |  | not measured (stretch) |
+| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -97.918 | dB | ff_hot | -97.918 | -97.918 | met on the schematic (stretch) |
+| Highest switch gate voltage while holding | at most 0.2 | 0.0032794 | V | ss_cold | 0.0016268 | 0.0032794 | met on the schematic |
+| Highest pump output | at most 5.45 | 5.2844 | V | ff_hot | 5.2844 | 5.2844 | met on the schematic |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.6837 | uA | ff_hot | 2.6837 | 2.6837 | met on the schematic |
 
 ## Blocks and ports
 
