@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations at tt unless the entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Every figure comes from a schematic simulation, and each entry names the run that made it. Runs named "with a stand-in pump" were made outside CI with ideal sources in place of the pump, before the pump's first cut was ready, so they only located the fault.
 
 Body tie too fast
 -----------------
 
-The switch body's tie to VIN (an NMOS of 0.42 um by 8 um gated by G) charged BODY with a time constant of about 10 ns, against the 20 ns (five times the hold node's) that keeps BODY below VOUT on a rising step. The tie was lengthened to 16 um.
+The switch body's tie to VIN (an NMOS of 0.42 um by 8 um gated by G) charged BODY with a time constant of about 10 ns (a core-only testbench at tt with ideal phase sources, outside CI), against the 20 ns (five times the hold node's) that keeps BODY below VOUT on a rising step. The tie was lengthened to 16 um.
 
 CB released before the gate PMOS turned off
 --------------------------------------------
@@ -16,12 +16,12 @@ The core first took its discharge and turn-on drives from TRKB, whose edges from
 PG forward-biased into the CT well
 ----------------------------------
 
-A strong bottom-plate reset (two NMOS of 3 um) pulled CB and CT down by 3 V in about a nanosecond at the start of hold. PG, held by the 120 fF turn-on capacitor, could not follow through the PG reset PMOS, and its drain junction in the CT well conducted at 0.95 V. The reset devices are now 1 um by 1 um, so CT falls over about 10 ns, and the PG reset PMOS is 2 um wide.
+A strong bottom-plate reset (two NMOS of 3 um) pulled CB and CT down by 3 V in about a nanosecond at the start of hold. PG, held by the 120 fF turn-on capacitor, could not follow through the PG reset PMOS, and its drain junction in the CT well conducted at 0.95 V (stress testbench at tt with a stand-in pump). The reset devices are now 1 um by 1 um, so that by hand estimate CT falls over about 10 ns, and the PG reset PMOS is 2 um wide. The next run of the same testbench no longer showed this junction as the worst.
 
 Reset stack node kicked below VSS
 ---------------------------------
 
-The node between the two bottom-plate reset NMOS floats in track, and LSO's fall by VPUMP at the start of track coupled it to -0.49 V, forward-biasing the reset NMOS's source junction. A 35 fF kit MIM capacitor from that node to VSS holds the kick near 0.15 V.
+The node between the two bottom-plate reset NMOS floats in track, and LSO's fall by VPUMP at the start of track coupled it to -0.49 V, forward-biasing the reset NMOS's source junction (stress testbench at tt with a stand-in pump). A 35 fF kit MIM capacitor from that node to VSS was added, which by hand estimate holds the kick near 0.15 V. The CI stress run at ff_hot reports only the worst junction, which is now in the pump at 1.029 V, so this node's own figure after the fix has not been read.
 
 Control-section comparison read as a redirection
 ------------------------------------------------

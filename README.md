@@ -13,7 +13,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of this commit's design on 2026-12-24. Every figure comes from the schematic (the five blocks as transistors with estimated wire loads, nothing extracted), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The gate drive under mismatch is not measured because three of its eight seeds stall ngspice, and the model's rows wait for the model.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 641cbb4 on 2026-12-24. A second clean-clone run on the following commit, which changed only documents and the reasons in `signoff/pending`, gave the same verdict. Every figure comes from the schematic (the five blocks as transistors with estimated wire loads, nothing extracted), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The gate drive under mismatch is not measured because three of its eight seeds stall ngspice, and the model's rows wait for the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
