@@ -70,3 +70,47 @@ def test_command_fails_on_missing_file(tmp_path):
     done = run([str(tmp_path / "none.txt"), "--first", "0", "--period", "1e-6", "--count", "128", "--cycles", "7"])
     assert done.returncode != 0
     assert "no such file" in done.stderr
+
+
+FREQUENCY = 54.6875e3
+FALLS = 21.2505e-6 + 1e-6 * np.arange(COUNT)
+
+
+def held_at(delay, distortion=0.0):
+    phase = 2 * np.pi * FREQUENCY * (FALLS + delay)
+    return 1.8 + 1.7 * np.sin(phase) + distortion * np.sin(3 * phase)
+
+
+def test_aperture_delay_of_a_known_sampling_instant():
+    assert held_thd.aperture_delay(held_at(52e-9), FALLS, FREQUENCY) == pytest.approx(52e-9, abs=0.05e-9)
+
+
+def test_aperture_delay_keeps_its_sign():
+    assert held_thd.aperture_delay(held_at(-30e-9), FALLS, FREQUENCY) == pytest.approx(-30e-9, abs=0.05e-9)
+
+
+def test_aperture_delay_ignores_a_cubic_error():
+    delay = held_thd.aperture_delay(held_at(98e-9, distortion=1.7e-3), FALLS, FREQUENCY)
+    assert delay == pytest.approx(98e-9, abs=0.5e-9)
+
+
+def test_aperture_delay_at_a_wrong_frequency_is_off():
+    assert abs(held_thd.aperture_delay(held_at(52e-9), FALLS, 2 * FREQUENCY) - 52e-9) > 10e-9
+
+
+def test_command_prints_the_aperture_delay(tmp_path):
+    values = held_at(26e-9)
+    reads = FALLS + 0.74e-6
+    time = np.sort(np.concatenate([FALLS + 0.01e-6, reads + 1e-9]))
+    write_table(tmp_path / "held.txt", {"time": time, "v(vout)": np.repeat(values, 2)})
+    done = run([str(tmp_path / "held.txt"), "--first", f"{reads[0]}", "--period", "1e-6", "--count", "128",
+                "--cycles", "7", "--fall", "21.2505e-6", "--frequency", "54.6875e3"])
+    assert done.returncode == 0, done.stderr
+    assert "aperture_ns = 26.00" in done.stdout
+
+
+def test_command_needs_both_fall_and_frequency(tmp_path):
+    done = run([str(tmp_path / "held.txt"), "--first", "0", "--period", "1e-6", "--count", "128", "--cycles", "7",
+                "--fall", "21.2505e-6"])
+    assert done.returncode != 0
+    assert "go together" in done.stderr
