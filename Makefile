@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/sampler.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff clean
+.PHONY: sim test unit signoff crossings clean
 
 # Run the main job: the THD bench at tt
 sim:
@@ -20,6 +20,16 @@ unit:
 signoff:
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low ff_hot_low ff_cold sf_low sf_high fs_low fs_high ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := clkgen pump vgs settle stress
+crossings:
+	mkdir -p build/crossings
+	set -o pipefail; { status=0; \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner -j 4 || status=1; \
+	  done; exit $$status; } 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build spec
