@@ -38,6 +38,8 @@ Lift gate kick reaching the held sample
 
 With the real pump in place, THD at tt fell to -59.2 dB, with sample errors scattered between -16 and +29 mV. The level shifter flipped the lift gate about 1 ns after the core began to discharge G, and the gate kick of the lift devices reached VIN through the 1 kohm source while the switch was still on. Lengthening the pull-up of the shifter's TRK input inverter to 3 um delays the hold-entry flip, and THD at tt is -66.7 dB (thd testbench, schematic). A 8 um pull-up made it worse (-61.3 dB), so the interaction between the switch's turn-off and the lift's release is not yet understood, and the remaining scatter of a few millivolts comes from it.
 
+Correction: every figure in this note was read at ngspice's default reltol of 1e-3, and the scatter was mostly integration error, not a circuit effect (see "THD read from unconverged transients" below). The 3 um pull-up was therefore chosen against an unconverged figure.
+
 Pump start-up forward bias
 --------------------------
 
@@ -47,3 +49,8 @@ LSO lifted above VPUMP by an input step
 ---------------------------------------
 
 At ff_hot a full-scale input step at the track edge couples through the lift PMOS's gate into LSO, which the shifter's minimum output PMOS (0.42 um) holds only weakly, and 5.626 V appears across the LSO output NMOS (stress testbench, schematic). Two attempts were run outside CI on the stress testbench at ff_hot and the pump testbench at ss_cold. With output PMOS of 1.5 um and NMOS of 1 um the stress fell to 5.469 V, but the extra crowbar charge pulled VPUMP's minimum at ss_cold to 4.1996 V, under the 4.2 V limit, and THD at tt to -64.9 dB. With 1 um and 0.6 um the stress was 5.456 V, and the pump run at ss_cold did not finish in 13 minutes, so that attempt is unverified. The committed shifter keeps the minimum buffers, and stress_hv stands in `signoff/pending`.
+
+THD read from unconverged transients
+------------------------------------
+
+The first cut's THD figures came from decks at ngspice's default reltol of 1e-3. The same thd deck at tt, run outside CI from the first cut's netlist with reltol 1e-3 through the 20 us start-up and a tighter reltol after it (the pump's start-up stalled a tight run from time zero), gave -66.7 dB at 1e-3, -78.3 dB at 1e-4 and -78.6 dB at 1e-5 (schematic). Between 1e-4 and 1e-5 the held samples moved by 0.23 mV at most and 0.11 mV on average, and the aperture delay read from the samples moved by less than 0.1 ns. The cause is the default tolerance, which leaves millivolts of error in a held sample. The fix is a tolerance in the sign-off configuration's spice options, chosen by a run at ten times tighter, and every choice made against the old figures is revisited.
