@@ -4,14 +4,25 @@ SHELL := /bin/bash
 CONFIG := signoff/sampler.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff crossings clean
+.PHONY: sim test unit signoff layout crossings clean
 
 # Run the main job: the THD bench at tt
 sim:
 	signoff sim $(CONFIG) thd --corner tt
 
 # Run what CI runs
-test: unit signoff
+test: unit layout signoff
+
+# Draw the core and the level shifter from their scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := shifter
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 </dev/null
+	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then cat build/layout/$*.log; echo "layout: $* was not drawn"; rm -f $@; exit 1; fi
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,7 @@ namespace eval draw {
     variable trunks [dict create]
     variable hooks [dict create]
     variable pitch 0.8
+    variable stubs {}
 }
 
 proc um {value} { return [expr {round($value * 200)}] }
@@ -99,6 +100,7 @@ proc hook {net x y} {
     rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $level
     via2 $x $level
     dict lappend draw::hooks $net $x
+    lappend draw::stubs [list metal2 $net $x $y $level]
 }
 
 # Reach a trunk from a met4 plate or strip above the channel
@@ -107,9 +109,28 @@ proc drop {net x y} {
     rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
     via3 $x $level
     dict lappend draw::hooks $net $x
+    lappend draw::stubs [list metal4 $net $x $y $level]
+}
+
+# Stop on two stubs of different nets that would touch: a stub and the pads at its
+# ends need 0.35 um in met2 and 0.65 um in met4 between centres
+proc check_stubs {} {
+    set clearance [dict create metal2 0.35 metal4 0.65]
+    set count [llength $draw::stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $draw::stubs $i] layer net x y1 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $draw::stubs $j] other_layer other_net other_x other_y1 other_y2
+            if {$layer ne $other_layer || $net eq $other_net} continue
+            if {abs($x - $other_x) >= [dict get $clearance $layer]} continue
+            if {max($y1, $y2) + 0.2 < min($other_y1, $other_y2) || max($other_y1, $other_y2) + 0.2 < min($y1, $y2)} continue
+            error "$layer stubs of $net at x $x and $other_net at x $other_x would touch"
+        }
+    }
 }
 
 proc draw_trunks {} {
+    check_stubs
     dict for {net xs} $draw::hooks {
         set level [dict get $draw::trunks $net]
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
@@ -147,4 +168,20 @@ proc mim {name x y w l side} {
     set sign [expr {$side eq "n" ? 1 : -1}]
     return [dict create top [list [expr {$x - 0.73}] [expr {$y + $sign * ($l / 2.0 - 0.3)}]] \
         bottom [list [expr {$x + $w / 2.0 + 0.67}] [expr {$y + $sign * ($l / 2.0)}]]]
+}
+
+# Join the n-wells of neighbouring PMOS on one net, which would otherwise sit closer than the HV well spacing
+proc join_wells {x1 x2 y half} {
+    rect nwell $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Draw an n-well guard stripe with its n+ tap across the channel, and return its contact point
+proc guard_stripe {x1 x2 y} {
+    rect nwell $x1 $y $x2 [expr {$y + 1.7}]
+    rect mvnsd [expr {$x1 + 0.45}] [expr {$y + 0.55}] [expr {$x2 - 0.45}] [expr {$y + 1.15}]
+    rect locali [expr {$x1 + 0.45}] [expr {$y + 0.55}] [expr {$x2 - 0.45}] [expr {$y + 1.15}]
+    rect mvnsc [expr {$x1 + 0.6}] [expr {$y + 0.765}] [expr {$x2 - 0.6}] [expr {$y + 0.935}]
+    set point [list [expr {$x1 + 0.9}] [expr {$y + 0.85}]]
+    mcon {*}$point
+    return $point
 }
