@@ -3,31 +3,39 @@
 .subckt pump PCK PCKB VTAP VPUMP BOOT VDD VSS
 
 * Buffer PCK
-* The first inverter keeps the load on PCK near 7 fF. Later stages taper by
-* about four, with PMOS four times the NMOS so that rise and fall match.
-XN1A ck1b PCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1A ck1b PCK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both phases come from PCK alone, so overlapping PCK and PCKB edges cannot
+* set the two chains against each other in the alignment latches. PCKB is
+* left unused. A Schmitt trigger here tripped so late on the slow falling
+* PCK at ss_cold that BOOT fell after TRK rose.
+XN1A ck1b PCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the load on PCK near 7 fF
+XP1A ck1b PCK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips early on the falling PCK, so BOOT falls before TRK rises
+XN1B ckb1b ck1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1B ckb1b ck1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_ck1b ck1b VSS 2f
+cwire_ckb1b ckb1b VSS 2f
+
+* Buffer phase A
+* Stages taper by about four, with PMOS four times the NMOS so that rise and fall match.
 XN2A ck2 ck1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2A ck2 ck1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XN3A ck3b ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XP3A ck3b ck2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-cwire_ck1b ck1b VSS 2f
 cwire_ck2 ck2 VSS 4f
 cwire_ck3b ck3b VSS 10f
 
-* Buffer PCKB
-XN1B ckb1b PCKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1B ckb1b PCKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Buffer phase B
 XN2B ckb2 ckb1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2B ckb2 ckb1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XN3B ckb3b ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XP3B ckb3b ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-cwire_ckb1b ckb1b VSS 2f
+cwire_ckb2 ckb2 VSS 4f
+cwire_ckb3b ckb3b VSS 10f
 
 * Align the two phases
 * Cross-coupled inverters at a quarter to a half of the chain strength pull
-* the two chains through their edges together. Stage 1 loses charge to
-* reversion whenever its plates are both low or both high.
+* the two chains through their edges together, which the cross-coupled
+* stages need: a gap lets VTAP flow back through a stage 1 PMOS, and an
+* overlap lets a flying node flow back into VDD.
 XNL1 ck2 ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPL1 ck2 ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XNL2 ckb2 ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,21 +44,18 @@ XNL3 ck3b ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2
 XPL3 ck3b ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XNL4 ckb3b ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XPL4 ckb3b ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-cwire_ckb2 ckb2 VSS 4f
-cwire_ckb3b ckb3b VSS 10f
 
 * Drive plates in phase with PCK
-* Sized for edges under 1 ns into 2.5 pF (stage 1) and 1.9 pF (stage 2).
-XNDA plate_a ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPDA plate_a ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XNDP plate_p ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPDP plate_p ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XNDA plate_a ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ near 1 ns into 2.5 pF at ss_cold, no faster than the wells can follow at ff
+XPDA plate_a ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XNDP plate_p ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPDP plate_p ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * Drive plates in phase with PCKB
-XNDB plate_b ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPDB plate_b ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XNDQ plate_q ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPDQ plate_q ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XNDB plate_b ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPDB plate_b ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XNDQ plate_q ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPDQ plate_q ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * Gate-drive plates for stage 2
 * Each gate plate takes an early edge from its own chain (ck2, ckb2) and a late
@@ -80,50 +85,78 @@ cwire_nand_q nand_q VSS 1f
 * Stage 1 doubler
 * C1 of 2.5 pF keeps the VTAP drop near 0.1 V for 0.2 pC per transfer and
 * sets the start-up slope. Transfer devices are small to limit reversion at
-* the edges; they still settle in a few ns against 250 ns phases.
+* the edges; they still settle in a few ns against 250 ns phases. A flying
+* node with no charge falls a full VDD at its first edge, to about 0 V, so
+* the NMOS sit in the substrate, where no well can be left above them.
 XC1A BOOT plate_a sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XC1B flyb plate_b sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 cwire_plate_a plate_a VSS 49f
 cwire_plate_b plate_b VSS 49f
-XMN1A VDD flyb BOOT VDD sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1B VDD BOOT flyb VDD sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1A VDD flyb BOOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on VSS, still 0.35 V overdrive at ss_cold
+XMN1B VDD BOOT flyb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1A VTAP flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1B VTAP BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_boot BOOT VSS 5f
 cwire_flyb flyb VSS 5f
 
-* Stage 1 wells
-* The PMOS n-well follows the higher flying node, so it never sits below a
-* flying node during start-up. XMW1C ties it to VTAP once VTAP clears VDD.
-* The NMOS sit in a p-well tied to VDD inside a deep n-well on VDD.
-XMW1A nwell1 flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW1B nwell1 BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Hold the stage 1 n-well on the highest node
+* XMW1C ties it to VTAP once VTAP clears VDD.
+XMW1A nwell1 flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ follows the first edge, when VTAP is still low
+XMW1B nwell1 BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMW1C nwell1 VDD VTAP nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_nwell1 nwell1 VSS 20f
-XDDN1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=50
+
+* Start VTAP and VPUMP from VDD
+* Both rails sit near VDD before the first edge, so no flying node or gate
+* node is kicked far below VSS.
+XSUT VDD VDD VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once VTAP passes VDD
+XSUP VDD VDD VPUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold VTAP
+XCTAP VTAP VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ 1 pF against the stage 2 and cascode edges
+cwire_vtap VTAP VSS 5f
 
 * Stage 2 ratio pump
 * C2 drives the flying node and CF holds it, so the node swings
 * k = C2 / (C2 + CF + parasitics), about 0.76, of VDD. C2 + CF of 2.5 pF
-* sets the stage drop near 0.08 V. The NMOS p-well and its deep n-well
-* are both on VTAP, so the p-well diode is shorted and left out: the kit's
-* pw2dn model stalled the whole-circuit transient.
+* sets the stage drop near 0.08 V.
 XC2P flyp plate_p sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
 XC2Q flyq plate_q sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
 XCFP flyp VSS sky130_fd_pr__cap_mim_m3_1 W=16.5 L=16.5 MF=1
 XCFQ flyq VSS sky130_fd_pr__cap_mim_m3_1 W=16.5 L=16.5 MF=1
 cwire_plate_p plate_p VSS 38f
 cwire_plate_q plate_q VSS 38f
-XMN2P VTAP gnp flyp VTAP sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2Q VTAP gnq flyq VTAP sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2P VTAP gnp flyp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2Q VTAP gnq flyq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2P VPUMP gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2Q VPUMP gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMW2P nwell2 gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW2Q nwell2 gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW2C nwell2 VTAP VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_flyp flyp VSS 5f
 cwire_flyq flyq VSS 5f
+
+* Hold the stage 2 n-well on the highest node
+* The selectors gated by the other flying node follow a rising flying node
+* at start-up, before its output gate has fallen.
+XMW2P nwell2 gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2Q nwell2 gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX2P nwell2 flyq flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMX2Q nwell2 flyp flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2C nwell2 VTAP VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_nwell2 nwell2 VSS 20f
+
+* Hold the stage 2 p-well under its lowest node
+* A flying node or gate node with no charge falls far below VTAP at its first
+* edge. The well sits a threshold below VTAP, so a selector gated by VTAP
+* turns on as soon as a node drops under the well, and the well follows it
+* down. The kit's pw2dn diode stalled ngspice here, so the well's junction to
+* its deep n-well, which is on VTAP, is a wire load.
+XMF2 VTAP VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the well only
+XMS2P flyp VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follows a 1 ns plate edge within 0.3 V
+XMS2Q flyq VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2P flyp flyq pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows the first edge, when VTAP is still low
+XMC2Q flyq flyp pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2G gnp VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate nodes carry 170 fF only
+XMS2H gnq VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_pw2 pw2 VTAP 12f
 XDDN2 VSS VTAP sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=50
 
 * Stage 2 NMOS gate drive
@@ -132,10 +165,18 @@ XCGNP gnp plate_gnp sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1
 XCGNQ gnq plate_gnq sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1
 cwire_plate_gnp plate_gnp VSS 3.2f
 cwire_plate_gnq plate_gnq VSS 3.2f
-XMGNP VTAP gnq gnp VTAP sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNQ VTAP gnp gnq VTAP sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNP VTAP gnq gnp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNQ VTAP hn gnq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gnq on VTAP against its plate edge
 cwire_gnp gnp VSS 3f
 cwire_gnq gnq VSS 3f
+
+* Catch gnq with an early edge
+* gnq sits high through hold, so after an idle spell it holds no charge and
+* its first fall would take it far below VTAP. hn rises with ckb2, one gate
+* ahead of the fall, and turns on the clamp that holds gnq on VTAP.
+XCHN hn ckb2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 130 fF against about 10 fF of gate
+XMHN VTAP gnq hn pw2 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it loses the race at the rising edge
+cwire_hn hn VSS 2f
 
 * Stage 2 PMOS gate drive
 * 250 fF against about 20 fF holds the switch gates 0.92 VDD below VPUMP.
@@ -143,15 +184,23 @@ XCGPP gpp plate_gpp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XCGPQ gpq plate_gpq sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 cwire_plate_gpp plate_gpp VSS 4.8f
 cwire_plate_gpq plate_gpq VSS 4.8f
-XMGPP VPUMP gpq gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGPP VPUMP hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGPQ VPUMP gpp gpq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_gpp gpp VSS 3f
 cwire_gpq gpq VSS 3f
+
+* Release gpp with an early edge
+* gpp sits low through hold, so after an idle spell it holds no charge and
+* its first rise overshoots VPUMP. hp falls with ck2, one gate ahead of the
+* rise, and ties the n-well to gpp until gpp has settled on VPUMP.
+XCHP hp ck2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 130 fF against about 8 fF of gate
+XMHP VPUMP gpp hp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it loses the race at the falling edge
+XMW2G nwell2 hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_hp hp VSS 2f
 
 * Output reservoir
 * 2.2 pF keeps the droop from 0.2 pC near 60 mV.
 XCRES VPUMP VSS sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 cwire_vpump VPUMP VSS 5f
-cwire_vtap VTAP VSS 5f
 
 .ends pump

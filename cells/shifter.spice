@@ -3,8 +3,9 @@
 .subckt shifter TRK TRKB LSO LSOB VTAP VPUMP VDD VSS
 
 * buffer the 1.8 V clocks
-* A long pull-up delays the hold-entry flip by a few ns, so the lift's gate kick
-* reaches VIN after the core has turned the switch off.
+* A long pull-up holds the hold-entry flip until the core has discharged G.
+* Flipped sooner, the lift lets go of CB during the turn-off kick, and at
+* start-up, while VPUMP is below VIN, CB then rises 0.55 V over VIN at ff_hot.
 XMTRKP trk_inv TRK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, fast fall
 XMTRKN trk_inv TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip point near VDD/2
 XMTRKBP trkb_inv TRKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as TRK
@@ -55,6 +56,11 @@ XMLSOP LSO lso_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0
 XMLSON LSO lso_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLSOBP LSOB lsob_n VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLSOBN LSOB lsob_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold LSO at VPUMP in hold
+* LSOB falls only after LSO has risen, and rises before lso_n turns the LSO
+* pull-down on, so this keeper never fights the output NMOS.
+XMHOLDLSO LSO LSOB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds LSO within about 70 mV of VPUMP when an input step kicks the lift PMOS
 
 * estimate wiring
 Cwire_trk_inv trk_inv VSS 2f

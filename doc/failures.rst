@@ -43,12 +43,42 @@ Correction: every figure in this note was read at ngspice's default reltol of 1e
 Pump start-up forward bias
 --------------------------
 
-At the first clock edges the pump's flying nodes fall below their VDD or VTAP p-wells and outrun their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C (pump block testbench, schematic), and VTAP goes to about -1 V in the first microsecond. A switched p-well was tried and stalled ngspice. This is not fixed, and junction_forward stands in `signoff/pending` while it fails.
+At the first clock edges the pump's flying nodes fell below their VDD or VTAP p-wells and outran their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C, and VTAP went to about -1 V in the first microsecond. At the operating point VTAP and VPUMP sat near 0 V, every node whose plate is high at idle held no charge, and the stage 2 p-well on VTAP clamped VTAP down as those nodes fell. The pump now starts VTAP and VPUMP from VDD through two NMOS, holds VTAP on a 1 pF reservoir, places the stage 1 NMOS in the substrate and keeps the stage 2 p-well under its lowest node with selectors. At ff_hot the worst pump junction fell to 0.571 V at start-up and 0.367 V after a 3 ms stop (pump_startup testbench, schematic). This is not fixed. At ss_cold the stage 1 flying nodes idle at 0.54 V, so BOOT falls to -0.85 V at the first edge and forward-biases its own junction to the substrate, and at ff -40 C it falls to -0.67 V.
+
+Wells that follow their nodes
+-----------------------------
+
+A switched p-well gated by the opposite flying node connected the well to a high node whenever the two plates overlapped, and a switched n-well gated the same way discharged the well into a falling node whenever the plates left a gap. The first pump clocks left PCK and PCKB about 1 ns apart, which did both (pump_startup testbench at ff_hot, schematic). A non-overlapping clock was tried next, and in the gap VTAP flowed back through the stage 1 PMOS into the falling node, so cross-coupled stages need aligned edges. Both chains now come from PCK alone and are pulled together by the alignment latches. A p-well meant to sit a threshold under its rail crept up to the rail from the kicks of its rising nodes, because nothing pulls it down, so the selectors gated by the rail leave a dead zone of about a threshold.
+
+Schmitt trigger delayed BOOT
+----------------------------
+
+A Schmitt trigger on PCK, added so that the alignment latches could not sit mid-swing on a slow PCK edge, tripped only when the falling PCK reached about 0.1 V at ss_cold. BOOT then fell about 10 ns after TRK rose, the precharge NMOS was still on while CB lifted, and the boost ratio fell to 0.69 and the gate drive to 1.12 V (vgs testbench at ss_cold, schematic). The first stage is a plain inverter again, and both phases still come from PCK alone.
+
+pw2dn diode stalls a switched p-well
+------------------------------------
+
+With the kit's pw2dn diode on each switched p-well, the pump_startup testbench stopped at 1.033 us with "Timestep too small ... vdd#branch" at ff_hot. Replacing the diodes by 5 to 12 fF wire loads let the same run finish, so each p-well's junction to its deep n-well is a wire load.
 
 LSO lifted above VPUMP by an input step
 ---------------------------------------
 
-At ff_hot a full-scale input step at the track edge couples through the lift PMOS's gate into LSO, which the shifter's minimum output PMOS (0.42 um) holds only weakly, and 5.626 V appears across the LSO output NMOS (stress testbench, schematic). Two attempts were run outside CI on the stress testbench at ff_hot and the pump testbench at ss_cold. With output PMOS of 1.5 um and NMOS of 1 um the stress fell to 5.469 V, but the extra crowbar charge pulled VPUMP's minimum at ss_cold to 4.1996 V, under the 4.2 V limit, and THD at tt to -64.9 dB. With 1 um and 0.6 um the stress was 5.456 V, and the pump run at ss_cold did not finish in 13 minutes, so that attempt is unverified. The committed shifter keeps the minimum buffers, and stress_hv stands in `signoff/pending`.
+At ff_hot a full-scale input step at the track edge couples through the lift PMOS's gate into LSO, which the shifter's minimum output PMOS (0.42 um) holds only weakly, and 5.626 V appears across the LSO output NMOS (stress testbench, schematic). Two attempts were run outside CI on the stress testbench at ff_hot and the pump testbench at ss_cold. With output PMOS of 1.5 um and NMOS of 1 um the stress fell to 5.469 V, but the extra crowbar charge pulled VPUMP's minimum at ss_cold to 4.1996 V, under the 4.2 V limit, and THD at tt to -64.9 dB. With 1 um and 0.6 um the stress was 5.456 V, and the pump run at ss_cold did not finish in 13 minutes, so that attempt is unverified. The committed shifter keeps the minimum buffers, and stress_hv stands in `signoff/pending`. The fix is a keeper PMOS of 2 um from VPUMP to LSO, gated by LSOB. LSOB falls only after LSO has risen and rises before the LSO pull-down turns on, so the keeper never fights the output NMOS. It holds LSO within 67 mV of VPUMP during full-scale steps, against 335 mV before, and the shifter's worst 5 V device falls to 5.348 V (stress testbench and shifter_output testbench at ff_hot, schematic, reltol 1e-4 after start-up).
+
+Output pull-downs from the 1.8 V side
+-------------------------------------
+
+An attempt drove the shifter's output pull-downs from the 1.8 V side with a replica-sensed break-before-make. Below about 3 V of VPUMP both latch nodes sit low and both output PMOS conduct, so the pull-downs and the replica drew static current from VPUMP, and VPUMP stuck at 0.6 to 1.2 V (shifter_output testbench, schematic). Anything that conducts from VPUMP must be gated by the latch nodes, and the attempt was dropped.
+
+Break-before-make gap on LSO
+----------------------------
+
+A break-before-make output left LSO floating at the start of track, when LSOB's rise lifts CB through the lift NMOS, and LSO rose 0.45 V over VPUMP. The extra gate load also raised the shifter's charge to 0.24 and 0.27 pC per edge at ff_hot (shifter_output testbench, schematic). The keeper above replaced it.
+
+TRK pull-up and the hold-entry sequence
+---------------------------------------
+
+On converged runs the 3 um pull-up of the shifter's TRK input inverter is not needed for THD (a 0.5 um pull-up gave -79.7 dB at tt against -78.3 dB, thd testbench at reltol 1e-4 after start-up, schematic). It is needed for the sequence. With 0.5 um, LSO rises while the core is still discharging G, the lift lets go of CB during the turn-off kick, and at start-up CB rises 0.552 V above VIN at ff_hot, forward-biasing the lift PMOS's drain junction (stress testbench, schematic). With 3 um that junction reads 0.277 V, so the 3 um pull-up stays, for this reason.
 
 THD read from unconverged transients
 ------------------------------------

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Pump junctions and node levels through start-up"""
+
+import argparse
+
+import numpy as np
+
+import stress
+import waves
+
+
+def window(table, start, stop):
+    """The rows of a waveform table from start to stop."""
+    time = table["time"]
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise waves.WaveError(f"fewer than two points from {start:g} to {stop:g} s")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def lowest(table, nodes):
+    """The lowest voltage of any listed node, with the node and the time."""
+    time = table["time"]
+    worst = (np.inf, "")
+    for node in nodes:
+        values = stress.Voltages(table)(node)
+        index = int(np.argmin(values))
+        if values[index] < worst[0]:
+            worst = (float(values[index]), f"{node} at {time[index] * 1e6:.4f} us")
+    return worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Worst forward bias, lowest node and highest stress of the pump's devices")
+    parser.add_argument("raw", help="binary raw file holding every pump node")
+    parser.add_argument("--netlist", default="run.sp", help="the deck that was simulated (default: run.sp in SIGNOFF_DIR)")
+    parser.add_argument("--within", default="xdut.xpump.", help="prefix of the pump's instance names")
+    parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"), required=True,
+                        help="a named time window, in seconds")
+    args = parser.parse_args()
+
+    try:
+        subcircuits, top = stress.parse(waves.locate(args.netlist))
+        devices = [device for device in stress.flatten(subcircuits, top) if device.name.startswith(args.within)]
+        if not devices:
+            raise waves.WaveError(f"no device under {args.within}")
+        nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
+        print(f"read {len(devices)} pump devices on {len(nodes)} nodes")
+        table = waves.read_raw(args.raw)
+        results = []
+        for name, start, stop in args.window:
+            part = window(table, float(start), float(stop))
+            worst = stress.stress(devices, stress.Voltages(part))
+            results.append((name, worst, lowest(part, nodes)))
+    except waves.WaveError as error:
+        waves.fail(str(error))
+
+    # Report each window with the device or node behind it
+    for name, worst, low in results:
+        print(f"{name}: worst junction {worst['forward'][0]:.4f} V, {worst['forward'][1]}")
+        print(f"{name}: lowest node {low[0]:.4f} V, {low[1]}")
+        print(f"{name}: worst 5 V device {worst['hv'][0]:.4f} V, {worst['hv'][1]}")
+    for name, worst, low in results:
+        print(f"{name}_forward_v = {worst['forward'][0]:.3f}")
+        print(f"{name}_lowest_v = {low[0]:.3f}")
+        print(f"{name}_hv_max_v = {worst['hv'][0]:.3f}")
+
+
+if __name__ == "__main__":
+    main()

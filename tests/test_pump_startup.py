@@ -1,0 +1,71 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import pump_startup
+import waves
+from conftest import ROOT, write_raw
+
+
+def table():
+    time = np.arange(11) * 1e-6
+    a, b = np.ones(11), np.ones(11)
+    a[3], b[8] = -0.4, -0.2
+    return {"time": time, "v(a)": a, "v(b)": b}
+
+
+def test_window_keeps_its_span():
+    part = pump_startup.window(table(), 1.5e-6, 5.5e-6)
+    assert part["time"][0] == pytest.approx(2e-6)
+    assert part["time"][-1] == pytest.approx(5e-6)
+    assert len(part["v(a)"]) == 4
+
+
+def test_window_with_too_few_points_fails():
+    with pytest.raises(waves.WaveError, match="fewer than two points"):
+        pump_startup.window(table(), 2.1e-6, 2.9e-6)
+
+
+def test_lowest_node_in_both_orders():
+    for nodes in (["a", "b"], ["b", "a"]):
+        value, where = pump_startup.lowest(table(), nodes)
+        assert value == pytest.approx(-0.4)
+        assert where.startswith("a at 3.0000 us")
+
+
+def test_lowest_node_within_a_window():
+    value, where = pump_startup.lowest(pump_startup.window(table(), 5e-6, 10e-6), ["a", "b"])
+    assert value == pytest.approx(-0.2)
+    assert where.startswith("b at 8.0000 us")
+
+
+def run(arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "pump_startup.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_command_reads_a_window(tmp_path, cases):
+    # The stress case's HV NMOS xdut.xhn has its p-well on xdut.pw and its source on out.
+    netlist = (cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1)
+    (tmp_path / "run.sp").write_text(netlist)
+    time = np.linspace(0, 2e-6, 21)
+    vectors = {"time": time, "v(in)": 0 * time, "v(out)": np.where(time > 1.5e-6, -0.45, 1.0),
+               "v(hv)": 3 + 0 * time, "v(vdd)": 1.8 + 0 * time}
+    for node in ("xpump.mid", "xpump.well", "xpump.pw"):
+        vectors[f"v({node})"] = 0 * time + (3.0 if node.endswith("well") else 0.0)
+    write_raw(tmp_path / "pump.raw", vectors)
+    done = run([str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.",
+                "--window", "early", "0", "1e-6", "--window", "late", "1.2e-6", "2e-6"])
+    assert done.returncode == 0, done.stderr
+    assert "early_forward_v = 0.000" in done.stdout
+    assert "late_forward_v = 0.450" in done.stdout
+    assert "late_lowest_v = -0.450" in done.stdout
+
+
+def test_command_fails_on_missing_raw(tmp_path, cases):
+    done = run([str(tmp_path / "none.raw"), "--netlist", str(cases / "stress_netlist.spice"),
+                "--within", "xdut.", "--window", "all", "0", "1"])
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
