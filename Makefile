@@ -27,10 +27,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Fail on SIGNOFF FAIL or ERROR; OPEN passes while every miss is pending
-signoff:
+# Run every configuration; fail on SIGNOFF FAIL or ERROR, while OPEN passes with every miss pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: layout
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+	set -o pipefail; status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low ff_hot_low ff_cold sf_low sf_high fs_low fs_high ss_cold_rc_low ff_hot_rc_high

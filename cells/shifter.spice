@@ -62,19 +62,4 @@ XMLSOBN LSOB lsob_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.
 * pull-down on, so this keeper never fights the output NMOS.
 XMHOLDLSO LSO LSOB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds LSO within about 70 mV of VPUMP when an input step kicks the lift PMOS
 
-* estimate wiring
-Cwire_trk_inv trk_inv VSS 2f
-Cwire_trkb_inv trkb_inv VSS 2f
-Cwire_track_drive track_drive VSS 2f
-Cwire_hold_drive hold_drive VSS 2f
-Cwire_enable_lsob_n enable_lsob_n VSS 1f
-Cwire_down_lso_n down_lso_n VSS 1f
-Cwire_down_lsob_n down_lsob_n VSS 1f
-Cwire_up_lso_n up_lso_n VSS 1f
-Cwire_up_lsob_n up_lsob_n VSS 1f
-Cwire_lso_n lso_n VSS 1f
-Cwire_lsob_n lsob_n VSS 1f
-Cwire_lso LSO VSS 2f
-Cwire_lsob LSOB VSS 2f
-
 .ends shifter

@@ -6,6 +6,7 @@ namespace eval draw {
     variable hooks [dict create]
     variable pitch 0.8
     variable stubs {}
+    variable pins {}
 }
 
 proc um {value} { return [expr {round($value * 200)}] }
@@ -136,17 +137,21 @@ proc draw_trunks {} {
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $left + 1.0)}]
         rect metal3 $left [expr {$level - 0.22}] $right [expr {$level + 0.22}]
+        if {$net in $draw::pins} {
+            box [um $left] [um [expr {$level - 0.22}]] [um [expr {$left + 0.4}]] [um [expr {$level + 0.22}]]
+            label $net c metal3
+            port make
+        }
+    }
+    foreach net $draw::pins {
+        if {![dict exists $draw::hooks $net]} { error "port $net has nothing on its trunk" }
     }
 }
 
-# Label a port on its trunk; call before draw_trunks, so the trunk reaches the label
-proc pin {net x} {
-    set level [dict get $draw::trunks $net]
-    dict lappend draw::hooks $net $x
-    square metal3 $x $level 0.19
-    box [um [expr {$x - 0.15}]] [um [expr {$level - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$level + 0.15}]]
-    label $net c metal3
-    port make
+# Label a port at its trunk's left end, without lengthening the trunk
+proc pin {net} {
+    if {![dict exists $draw::trunks $net]} { error "port $net has no trunk" }
+    lappend draw::pins $net
 }
 
 # Draw a 5 V deep n-well over the box with its n-well ring and tap, and return
@@ -171,8 +176,8 @@ proc mim {name x y w l side} {
 }
 
 # Join the n-wells of neighbouring PMOS on one net, which would otherwise sit closer than the HV well spacing
-proc join_wells {x1 x2 y half} {
-    rect nwell $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+proc join_wells {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
 }
 
 # Draw an n-well guard stripe with its n+ tap across the channel, and return its contact point

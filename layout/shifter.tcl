@@ -4,11 +4,16 @@ source layout/draw.tcl
 
 # Channel trunks, NMOS-only nets lowest and PMOS-only nets highest
 set level 3.0
-foreach net {down_lso_n down_lsob_n enable_lsob_n VSS TRK TRKB trk_inv trkb_inv track_drive hold_drive
-             VTAP lso_n lsob_n LSO LSOB up_lso_n up_lsob_n VDD VPUMP} {
+foreach net {down_lso_n down_lsob_n enable_lsob_n TRK TRKB trk_inv trkb_inv track_drive hold_drive
+             VTAP lso_n lsob_n LSO LSOB up_lso_n up_lsob_n} {
     trunk $net $level
     set level [expr {$level + $draw::pitch}]
 }
+
+# Supply rails outside the rows, so the supplies add no stub to the channel
+trunk VSS -3.0
+trunk VDD 21.5
+trunk VPUMP 22.3
 
 # Place each device and hook its drain, gate, source and tap ring
 # NMOS sit below the channel and PMOS above it, each PMOS midway between two NMOS in x,
@@ -18,7 +23,7 @@ proc device {name type x w l drain gate source body} {
     if {$type eq "n"} {
         set terminals [mos $name n $x 0 $w $l 1 n]
     } else {
-        set terminals [mos $name p $x 21 $w $l 1 s]
+        set terminals [mos $name p $x 18.2 $w $l 1 s]
     }
     lassign [dict get $terminals strips] left right
     hook $drain $left [dict get $terminals strip_y]
@@ -57,15 +62,15 @@ device xmhdp     p -36    1    0.5 hold_drive    track_drive VDD           VDD
 device xmtrkbp   p  28    1    0.5 trkb_inv      TRKB        VDD           VDD
 
 # Separate the rows by an n-well guard stripe on VDD
-hook VDD {*}[guard_stripe -39.5 29.5 9.4]
+hook VDD {*}[guard_stripe -39.5 29.5 8.2]
 
 # Join the wells on VPUMP and on VDD
-join_wells -8.5 8.5 21 1.7
-join_wells -37.5 -25.3 21 2.0
+join_wells -8.5 16.4 8.5 20.0
+join_wells -37.5 16.1 -25.3 20.3
 
-# Label the ports at the channel's left end
+# Label the ports
 foreach net {TRK TRKB LSO LSOB VTAP VPUMP VDD VSS} {
-    pin $net -38
+    pin $net
 }
 draw_trunks
 
