@@ -15,7 +15,7 @@ test: unit layout signoff
 
 # Draw the core and the level shifter from their scripts
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := shifter
+LAYOUTS := core shifter
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -1,10 +1,10 @@
-Input current with the switch held off
+Input current with the switch held off and the clock stopped
 
 .include ../cells/sampler.spice
 
 .param vdd=1.8
 
-* Supply and 20 clocks, then CLK held low (hold)
+* Supply and 20 clocks, then CLK held low (hold) for 40 ms
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n 249n 1u 20)
 rclk clk_src clk 1k
@@ -17,16 +17,24 @@ rsrc src vin 1k
 xdut vin vout clk vdd 0 sampler
 xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
-.save v(vin) v(vout) i(vsrc) v(xdut.vpump)
-.tran 1n 70.25u 0 20n
+* Cap the step at 10 us, since nothing switches once the clock stops
+.save v(vin) i(vsrc) v(xdut.vpump) v(xdut.lso) v(xdut.boot) v(xdut.xcore.cb) v(xdut.xcore.ct)
+.tran 10n 40m 0 10u
 
 .control
 run
 
-* Measure the mean input current over the last 10 us
-meas tran iin_mean avg i(vsrc) from=60.25u to=70.25u
-let iin_na = abs(iin_mean)*1e9
-print iin_na
-meas tran vpump_end find v(xdut.vpump) at=70.25u
+* Measure the input current once the step has settled
+let iin = abs(i(vsrc))
+meas tran iin_peak max iin from=25u to=40m
+meas tran iin_mean avg iin from=25u to=40m
+let iin_peak_na = iin_peak*1e9
+let iin_mean_na = iin_mean*1e9
+let iin_na = iin_peak_na
+print iin_peak_na iin_mean_na iin_na
+
+* Measure how far VPUMP has decayed
+meas tran vpump_stop find v(xdut.vpump) at=25u
+meas tran vpump_end find v(xdut.vpump) at=40m
 .endc
 .end

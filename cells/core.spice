@@ -28,20 +28,34 @@ xc3 CT CB sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1
 
 * Precharge C3 to VDD in hold
 * Own p-well on VDD: with its body on VSS the threshold at ss_cold left no overdrive.
-xpre VDD BOOT CT VDD sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpre_dnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
+* BOOT rises while CB still floats, so this device sets how fast CT falls. Keep it weak.
+xpre VDD BOOT CT VDD sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ still tops C3 up well within hold at ss_cold
 
 * Lift CB to VIN in track
-xlift_p CB LSO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlift_n CB LSOB VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlift_p CB LSO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrowed from 6 um, less input kick into LSO
+xlift_n CB LSOB VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrowed with the PMOS, VPUMP gate drives it hard
 
-* Reset CB to VSS in hold
+* Time the CB reset
+* DLY falls slowly from the start of hold and ends the reset, so no path from CB to VSS
+* is left when a stopped clock lets VPUMP decay and the lift PMOS turn on.
+xdl_p DLY RST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl_n DLY RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longest bin, sets the reset length
+xcdl DLY VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 $ DLY at 1 V near 450 ns into hold at ff_hot
+
+* Reset CB to VSS early in hold
 * LSO in the stack keeps VIN off ground until VPUMP can turn the lift PMOS off.
-* Weak on purpose: CT falls with CB over about 10 ns, slow enough for the PG reset to follow.
-xcbr_a CB LSO CBM VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbr_b CBM RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Hold CBM near VSS while LSO falls by VPUMP and couples into it
+* CB and CT fall together while CB floats, so the stack and the precharge together must
+* stay weak against CB's load for PG to follow CT through the PG reset.
+xcbr_a CB LSO CBM VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate swings VPUMP, so small is enough and loads LSO least
+xcbr_b CBM RST CBN VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears CB well before DLY ends the reset
+xcbr_c CBN DLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Hold CBM and CBN near VSS while LSO and RST fall at the start of track
 xcbm CBM VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xcbn CBN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+
+* Slow the fall of CB and CT at the start of hold
+* CB is driven in track, so its load to ground costs no boost.
+xccb CB VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 $ about 240 fF, five times CB's own load
 
 * Gate PMOS, well on CT
 xpg G PG CT CT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -55,7 +69,7 @@ xhelp PG TRKH CB VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29
 xfb PG G CB BODY sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reset PG to CT while LSOB is low
-xpgr PG LSOB CT CT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgr PG LSOB CT CT sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PG follows CT's fall within 0.1 V
 
 * Discharge G through a cascode on VDD
 xgd_c G VDD GM VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,23 +77,11 @@ xgd_s GM DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16
 
 * Sampling switch in deep n-well, VOUT on the inner diffusion
 xsw VOUT G VIN BODY sky130_fd_pr__nfet_g5v0d10v5 W=27 L=0.5 nf=2 ad=6.75 as=7.83 pd=28 ps=55.2
-xsw_dnw VSS BODY sky130_fd_pr__model__parasitic__diode_ps2dn area=250 perim=64
 
 * Body tie to VIN, slow against the hold node
 xbt BODY G VIN BODY sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ground the body in hold
 xbg BODY BGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Estimated wire loads
-* CB carries C3's bottom plate, 0.04 fF/um2.
-cwire_cb CB VSS 32f
-cwire_ct CT VSS 3f
-cwire_g G VSS 3f
-cwire_pg PG VSS 1f
-cwire_ton TON VSS 3f
-cwire_c4 TON VSS 3f
-cwire_body BODY VSS 3f
-cwire_ctwell CT VSS 8f
 
 .ends core

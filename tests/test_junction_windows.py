@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-import pump_startup
+import junction_windows
 import waves
 from conftest import ROOT, write_raw
 
@@ -17,7 +17,7 @@ def table():
 
 
 def test_window_keeps_its_span():
-    part = pump_startup.window(table(), 1.5e-6, 5.5e-6)
+    part = junction_windows.window(table(), 1.5e-6, 5.5e-6)
     assert part["time"][0] == pytest.approx(2e-6)
     assert part["time"][-1] == pytest.approx(5e-6)
     assert len(part["v(a)"]) == 4
@@ -25,24 +25,24 @@ def test_window_keeps_its_span():
 
 def test_window_with_too_few_points_fails():
     with pytest.raises(waves.WaveError, match="fewer than two points"):
-        pump_startup.window(table(), 2.1e-6, 2.9e-6)
+        junction_windows.window(table(), 2.1e-6, 2.9e-6)
 
 
 def test_lowest_node_in_both_orders():
     for nodes in (["a", "b"], ["b", "a"]):
-        value, where = pump_startup.lowest(table(), nodes)
+        value, where = junction_windows.lowest(table(), nodes)
         assert value == pytest.approx(-0.4)
         assert where.startswith("a at 3.0000 us")
 
 
 def test_lowest_node_within_a_window():
-    value, where = pump_startup.lowest(pump_startup.window(table(), 5e-6, 10e-6), ["a", "b"])
+    value, where = junction_windows.lowest(junction_windows.window(table(), 5e-6, 10e-6), ["a", "b"])
     assert value == pytest.approx(-0.2)
     assert where.startswith("b at 8.0000 us")
 
 
 def run(arguments):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "pump_startup.py"), *arguments],
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "junction_windows.py"), *arguments],
                           capture_output=True, text=True)
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump junctions and node levels through start-up"""
+"""Junctions and node levels of one block, window by window"""
 
 import argparse
 
@@ -31,10 +31,10 @@ def lowest(table, nodes):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Worst forward bias, lowest node and highest stress of the pump's devices")
-    parser.add_argument("raw", help="binary raw file holding every pump node")
+    parser = argparse.ArgumentParser(description="Worst forward bias, lowest node and highest stress of one block's devices in each time window")
+    parser.add_argument("raw", help="binary raw file holding every node of the block")
     parser.add_argument("--netlist", default="run.sp", help="the deck that was simulated (default: run.sp in SIGNOFF_DIR)")
-    parser.add_argument("--within", default="xdut.xpump.", help="prefix of the pump's instance names")
+    parser.add_argument("--within", required=True, help="prefix of the block's instance names, such as xdut.xpump.")
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"), required=True,
                         help="a named time window, in seconds")
     args = parser.parse_args()
@@ -45,7 +45,7 @@ def main():
         if not devices:
             raise waves.WaveError(f"no device under {args.within}")
         nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
-        print(f"read {len(devices)} pump devices on {len(nodes)} nodes")
+        print(f"read {len(devices)} devices under {args.within} on {len(nodes)} nodes")
         table = waves.read_raw(args.raw)
         results = []
         for name, start, stop in args.window:
