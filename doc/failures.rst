@@ -84,3 +84,23 @@ THD read from unconverged transients
 ------------------------------------
 
 The first cut's THD figures came from decks at ngspice's default reltol of 1e-3. The same thd deck at tt, run outside CI from the first cut's netlist with reltol 1e-3 through the 20 us start-up and a tighter reltol after it (the pump's start-up stalled a tight run from time zero), gave -66.7 dB at 1e-3, -78.3 dB at 1e-4 and -78.6 dB at 1e-5 (schematic). Between 1e-4 and 1e-5 the held samples moved by 0.23 mV at most and 0.11 mV on average, and the aperture delay read from the samples moved by less than 0.1 ns. The cause is the default tolerance, which leaves millivolts of error in a held sample. The fix is a tolerance in the sign-off configuration's spice options, chosen by a run at ten times tighter, and every choice made against the old figures is revisited.
+
+Input loaded with the clock stopped
+-----------------------------------
+
+The bottom-plate reset conducted through all of hold, so when a stopped clock let VPUMP decay, the lift PMOS and the reset conducted together, and the held-off input drew 40.2 uA at its peak near 12 ms (leak testbench extended to 40 ms at ff_hot, first-cut core, schematic, reltol 1e-3). A slow-falling node DLY now gates a third NMOS at the bottom of the reset stack, so the reset ends about 450 ns into hold at ff_hot and no path to VSS is left. The peak input current with the clock stopped is 11.0 nA in the same run and 8.7 nA on the extracted core at reltol 1e-4 (leak testbench, ff_hot).
+
+PG forward-biased into the CT well at hold entry
+------------------------------------------------
+
+The note "PG forward-biased into the CT well" above called this fixed, but the stress figures only showed the pump's junction. BOOT turned on a 4 um precharge NMOS while CB was nearly floating, so CT and CB fell at about 1.5 V/ns and PG rose 0.64 V above CT at every high-input hold entry at ff_hot (stress testbench, schematic). A 1 um by 1 um precharge, a 240 fF MIM from CB to VSS and a 3 um PG reset bring it to 0.073 V. At start-up, while VPUMP is still below VIN, the same junction still reaches 0.882 V (stress testbench, extracted core and shifter), and junction_forward stays open.
+
+Two long NMOS in series stalled ngspice
+---------------------------------------
+
+Two 0.42 by 20 um NMOS in series as the CB reset's delay stopped the ss_cold vgs run before 1.5 us, though ff_hot ran. One 0.42 by 20 um device with a larger MIM runs normally.
+
+Drawn shifter loads the pump
+----------------------------
+
+The drawn level shifter routes every net on a met3 trunk across one channel, and its extraction puts about 15 fF on each latch node and 6 fF on LSO and LSOB, against 1 to 2 fF estimated. Its charge from VPUMP per hold edge rose from 0.15 pC to 0.33 pC at ss_cold, and VPUMP's minimum at ss_cold fell below 4.2 V (pump testbench, extracted shifter, reltol 1e-4). Four attempts were run, none enough: the first layout gave 4.065 V; supply rails outside the channel and ports labelled at their trunks' ends gave 4.082 V; stage 2 capacitors of 1.5 times the area gave 4.098 V; a reservoir of twice the area on top of that gave 4.061 V and a start-up of 21.4 us. Stage 1 capacitors of 45 by 45 um gave 4.102 V. With VPUMP near 4.1 V, LSOB no longer holds the PG reset PMOS off when CT passes about 5 V, and mismatch sample 6 of the vgs testbench at ss_cold lost its gate drive above 1.6 V of input (vgs_min_v -0.44 V). The fix still open is a shifter drawn with short local latch wiring, or a pump with more output.
