@@ -76,15 +76,53 @@ Second reading
    * - C1
      - With CLK stopped for milliseconds VPUMP decays, LSO drifts down, the lift PMOS turns on while both bottom-plate reset NMOS still conduct, and the held-off input draws current to ground.
      - serious
-     - Not fixed yet. A timed reset pulse early in each hold would leave no path to VSS.
-     - open, listed in signoff/pending with a leak run that starts from a decayed VPUMP
+     - A slow-falling node DLY gates a third NMOS in the reset stack, so the reset ends about 450 ns into hold and no path to VSS is left.
+     - input_leakage (leak bench, ff_hot, 40 ms with the clock stopped after 20 cycles)
    * - C2
      - An input that falls fast in mid-track leaves BODY above VIN, since the slow tie only protects rising inputs.
      - serious
-     - Not fixed yet. A one-way fast discharge path from BODY to VIN is needed.
-     - open, listed in signoff/pending with mid-track steps for the stress bench
+     - Not fixed yet. A one-way fast discharge path from BODY to the lower of VIN and VOUT is needed. Until then a full-scale fall in track must last at least 1 us.
+     - falling bench (falls of 1 ns, 10 ns, 100 ns and 1 us at ff_hot), run outside CI; open in signoff/pending
    * - C3
      - With the feedback NMOS's p-well on CB, PG pulled below CB at the first track of start-up forward-biases that well.
      - serious
      - The feedback NMOS's p-well is tied to BODY, which is 0 V until the bootstrap works, and BGND grounds BODY before HLD pulls CB low.
      - junction_forward (stress bench, from the first clock edge with the input at 3.5 V)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - THD was read from transients at ngspice's default reltol of 1e-3, which left millivolts of error in the held samples.
+     - serious
+     - reltol 1e-4 in the spice options of every configuration; a run at 1e-5 moved THD at tt by 0.3 dB (see doc/failures.rst).
+     - thd at every corner, settling at ss_cold, on the converged decks
+   * - R11
+     - The pump's start-up forward-biased junctions by up to 1.03 V and stalled tight-tolerance runs at its first edge.
+     - serious
+     - Start-up paths from VDD to VTAP and VPUMP, a 1 pF VTAP reservoir, stage 1 NMOS in the substrate and stage 2 wells that follow their nodes. Runs now finish from t = 0 at reltol 1e-4; the pump's worst junction is still 0.571 V at ff_hot.
+     - junction_forward (stress bench, ff_hot) and restart_forward (pump_startup bench, ff_hot); both open
+   * - R12
+     - A full-scale input step in hold lifted LSO over VPUMP, putting 5.626 V across the LSO output NMOS.
+     - serious
+     - A 2 um keeper PMOS gated by LSOB holds LSO within about 0.13 V of VPUMP, and the lift devices are narrower (4 um and 2 um).
+     - stress_hv (stress bench, ff_hot), lso_over_pump (shifter_output bench, every corner), pump_min (ss_cold, open)
+   * - R13
+     - Three mismatch seeds stalled ngspice at the pump's first edge.
+     - serious
+     - Both pump phases come from PCK alone, so overlapping PCK and PCKB edges no longer set the alignment latches against each other. Every seed now finishes.
+     - vgs_mismatch (vgs bench, ss_cold, 8 seeds); sample 6 now finishes but misses the row (open)
+   * - R14
+     - The sampling instant trails the CLK fall by 26 to 98 ns.
+     - minor
+     - Printed at every corner from a fit of the held samples. Not shortened, because the clock generator's input RC also keeps the 1.8 V stress row at 1.98 V.
+     - aperture_delay (thd bench, every corner)

@@ -13,33 +13,40 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 641cbb4 on 2026-12-24. A second clean-clone run on the following commit, which changed only documents and the reasons in `signoff/pending`, gave the same verdict. Every figure comes from the schematic (the five blocks as transistors with estimated wire loads, nothing extracted), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The gate drive under mismatch is not measured because three of its eight seeds stall ngspice, and the model's rows wait for the model.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d3d3bee on 2026-12-24, with an empty HOME. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's rows wait for the model. The drawn shifter's wiring loads the pump, which is why pump_min, vgs_mismatch and the rows at ss_cold that follow them are missed; doc/failures.rst records the attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -60.511 | dB | ff_hot | -73.516 | -60.511 | missed on the schematic |
-| THD of the held samples at typical | at most -62 | -66.669 | dB | tt | -66.669 | -66.669 | met on the schematic |
-| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4336 | V | ss_cold | 1.4336 | 1.4336 | met on the schematic |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 |  | V |  |  |  | not measured |
-| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8849 |  | ss_cold | 0.8849 | 0.9038 | met on the schematic |
-| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met on the schematic |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.626 | V | ff_hot | 5.626 | 5.626 | missed on the schematic |
-| Largest forward bias of any junction | at most 0.3 | 1.029 | V | ff_hot | 1.029 | 1.029 | missed on the schematic |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 1.4663 | nA | ff_hot | 1.4663 | 1.4663 | met on the schematic |
-| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.06 | mV | ss_cold | 0.06 | 0.06 | met on the schematic |
-| Average supply current at 1 MS/s | at most 20 | 7.822 | uA | tt | 7.822 | 7.822 | met on the schematic |
-| Pump output while the level shifter switches | at least 4.2 | 4.2888 | V | ss_cold | 4.2888 | 4.2888 | met on the schematic |
-| Pump start-up, from the first clock edge | at most 20 | 13.366 | us | ss_cold | 10.283 | 13.366 | met on the schematic |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -67.661 | dB | ff_hot | -78.829 | -67.661 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -71.963 | dB | tt | -71.963 | -71.963 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4267 | V | ss_cold | 1.4267 | 1.4267 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | -0.573 | V | ss_cold sample 6 | -0.573 | 1.4306 | missed, core and shifter extracted |
+| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8648 |  | ff_hot | 0.8648 | 0.8807 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.232 | V | ff_hot | 5.232 | 5.232 | met, core and shifter extracted |
+| Largest forward bias of any junction | at most 0.3 | 0.882 | V | ff_hot | 0.882 | 0.882 | missed, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 8.6874 | nA | ff_hot | 8.6874 | 8.6874 | met, core and shifter extracted |
+| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.33 | mV | ss_cold | 0.33 | 0.33 | met, core and shifter extracted |
+| Average supply current at 1 MS/s | at most 20 | 9.4802 | uA | tt | 9.4802 | 9.4802 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.0515 | V | ss_cold | 4.0515 | 4.0515 | missed, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 14.376 | us | ss_cold | 9.2916 | 14.376 | met, core and shifter extracted |
 | Model THD of the test signal | at most -62 |  | dB |  |  |  | not measured |
 | Model SNDR at 476.5625 kHz, long record | at least 62 |  | dB |  |  |  | not measured (stretch) |
-| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -97.918 | dB | ff_hot | -97.918 | -97.918 | met on the schematic (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 0.0032794 | V | ss_cold | 0.0016268 | 0.0032794 | met on the schematic |
-| Highest pump output | at most 5.45 | 5.2844 | V | ff_hot | 5.2844 | 5.2844 | met on the schematic |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.6837 | uA | ff_hot | 2.6837 | 2.6837 | met on the schematic |
+| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.84 | dB | ff_hot | -55.84 | -55.84 | missed, core and shifter extracted (stretch) |
+| Highest switch gate voltage while holding | at most 0.2 | 2.6052 | V | ss_cold | 0.0043857 | 2.6052 | missed, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.1176 | V | ff_hot | 5.1176 | 5.1176 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.7735 | uA | ff_hot | 2.7735 | 2.7735 | met, core and shifter extracted |
+| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.367 | V | ff_hot | 0.367 | 0.367 | missed, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 58.438 | mV | ff_hot | 55.102 | 58.438 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.4209 | pC | ff_hot | 0.32034 | 0.4209 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 102.51 | ns | ss_cold | 28.85 | 102.51 | missed, core and shifter extracted |
+| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 7.37 | ns | ss_cold | 7.37 | 34.95 | met, core and shifter extracted |
+| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.99 | ns | ss_cold | 6.99 | 34.27 | met, core and shifter extracted |
+| Rise of BGND after the switch gate has fallen | at least 5 | -4.48 | ns | ss_cold | -4.48 | 27.73 | missed, core and shifter extracted |
 
 ## Blocks and ports
 
-Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/sampler.spice` joins them.
+Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/sampler.spice` joins them. The core and the level shifter are drawn by short Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`, with the shared helpers in `layout/draw.tcl`) from the kit's device generators, and their schematics carry no estimated wire loads, since their extractions supply them.
 
 | Block | Ports | Devices |
 |---|---|---|
@@ -64,7 +71,9 @@ The top level `sampler` has the ports below. CLK high is track (250 ns of each 1
 | Command | What it does |
 |---|---|
 | `make sim` | runs the THD testbench at tt and prints its figures |
-| `make test` | runs the unit tests of the measurement scripts, then `signoff run signoff/sampler.toml` (what CI runs) |
+| `make layout` | draws the core and the level shifter into build/layout/ |
+| `make test` | runs the unit tests of the measurement scripts, draws the layouts, then `signoff run` on every configuration in `signoff/` (what CI runs) |
+| `make crossings` | runs the clock generator, pump, vgs, settle and stress benches at the crossing corners of `benches/crossings.toml`, outside CI |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`, the list of open items that CI prints. `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
@@ -74,16 +83,24 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 
 | Testbench | Stimulus | Figures |
 |---|---|---|
-| thd | 0.1 to 3.5 V sine at 54.6875 kHz, 128 samples read 10 ns before each track | thd_db, idd_ua, g_hold_max_v |
+| thd | 0.1 to 3.5 V sine at 54.6875 kHz, 128 samples read 10 ns before each track | thd_db, aperture_ns, idd_ua, g_hold_max_v |
 | vgs | staircase 0 to 3.5 V, one level a sample, read at the end of each track | vgs_min_v, boost_ratio_min |
 | stress | 3.5 V from the first clock edge, full-scale steps both ways at track edges, then the sine | lv_max_v, hv_max_v, forward_max_v, iin_startup_ua |
-| leak | 0 V sampled, input to 3.5 V, CLK held low for 50 us | iin_na |
+| leak | 0 V sampled, input to 3.5 V, CLK held low for 40 ms while VPUMP decays | iin_na (the peak), iin_mean_na |
 | settle | 0 V sampled, step to 3.5 V in hold | error_mv at the next CLK fall |
 | pump | whole circuit from the first clock edge | vpump_min_v, vpump_max_v, settle_us |
 | feedthrough | 476.5625 kHz full-scale sine in hold | feedthrough_db |
+| pump_startup | whole circuit from t = 0, 20 clocks, 3 ms in hold, 10 more clocks; the pump's junctions read by `junction_windows.py` | startup_forward_v, restart_forward_v, their lowest nodes and 5 V stress |
+| shifter_output | full-scale steps in hold and at track starts, VPUMP through an ammeter | lso_over_vpump_mv, q_track_pc, q_hold_pc, the TRK to LSO delays |
+| clkgen | input at 3.5 V, phases read after 20 us | gap_hold_ns, gap_track_ns, bgnd_wait_ns, gate_delay_ns |
+| falling | full-scale falls in mid-track of 1 ns, 10 ns, 100 ns and 1 us, read by `junction_windows.py` | fall_*_forward_v (run outside CI, as no row uses it) |
 
-All transients use gear integration, because the trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up.
+All transients use gear integration at reltol 1e-4. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (THD at tt moved by 0.3 dB between 1e-4 and 1e-5, see doc/failures.rst).
+
+## Operating limits
+
+A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.442 V, and 10 ns and 1 ns falls by 0.537 and 0.547 V, while a 1 us fall gives 0.259 V (falling testbench, extracted core and shifter, run outside CI). With the clock stopped in hold the input draws at most 8.7 nA at 3.5 V over 40 ms (leak testbench, ff_hot).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not built yet: the error and noise model with its rows and planted fault, the layouts of the core and the level shifter with their planted fault, the datasheet, the runs at the crossings of the specification's ranges, and two cases of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not built yet: the error and noise model with its rows and planted fault, the datasheet, the crossings table (the corners and `make crossings` exist, but the target has not been run), and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far.
