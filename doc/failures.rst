@@ -104,3 +104,8 @@ Drawn shifter loads the pump
 ----------------------------
 
 The drawn level shifter routes every net on a met3 trunk across one channel, and its extraction puts about 15 fF on each latch node and 6 fF on LSO and LSOB, against 1 to 2 fF estimated. Its charge from VPUMP per hold edge rose from 0.15 pC to 0.33 pC at ss_cold, and VPUMP's minimum at ss_cold fell below 4.2 V (pump testbench, extracted shifter, reltol 1e-4). Four attempts were run, none enough: the first layout gave 4.065 V; supply rails outside the channel and ports labelled at their trunks' ends gave 4.082 V; stage 2 capacitors of 1.5 times the area gave 4.098 V; a reservoir of twice the area on top of that gave 4.061 V and a start-up of 21.4 us. Stage 1 capacitors of 45 by 45 um gave 4.102 V. With VPUMP near 4.1 V, LSOB no longer holds the PG reset PMOS off when CT passes about 5 V, and mismatch sample 6 of the vgs testbench at ss_cold lost its gate drive above 1.6 V of input (vgs_min_v -0.44 V). The fix still open is a shifter drawn with short local latch wiring, or a pump with more output.
+
+Gate left high in hold at ss_cold
+---------------------------------
+
+With the drawn core and shifter and the new pump, G stays at up to 2.6 V during hold at ss_cold, BGND rises 4.5 ns before G has fallen through VDD/2, and the aperture delay reaches 102.5 ns (thd and clkgen testbenches in the CI run named in the README, extracted core and shifter). The same rows were met on the first cut's schematic. The cause has not been found yet; the low VPUMP at ss_cold (see "Drawn shifter loads the pump") is the first suspect, since LSOB then cannot hold the PG reset PMOS off. The rows stand in signoff/pending.

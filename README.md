@@ -13,7 +13,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d3d3bee on 2026-12-24, with an empty HOME. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's rows wait for the model. The drawn shifter's wiring loads the pump, which is why pump_min, vgs_mismatch and the rows at ss_cold that follow them are missed; doc/failures.rst records the attempts.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d3d3bee on 2026-12-24, with an empty HOME. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's rows wait for the model. The tolerance was shown converged on the schematic (THD at tt moved by 0.3 dB and the settling error by less than 0.05 mV between reltol 1e-4 and 1e-5); no run at 1e-5 has been made on the extracted core and shifter, so the sub-millivolt settling figure and the THD figures below are not yet shown converged on the extraction. The drawn shifter's wiring loads the pump, which is why pump_min, vgs_mismatch and the rows at ss_cold that follow them are missed; doc/failures.rst records the attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ All transients use gear integration at reltol 1e-4. The trapezoidal method stall
 
 ## Operating limits
 
-A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.442 V, and 10 ns and 1 ns falls by 0.537 and 0.547 V, while a 1 us fall gives 0.259 V (falling testbench, extracted core and shifter, run outside CI). With the clock stopped in hold the input draws at most 8.7 nA at 3.5 V over 40 ms (leak testbench, ff_hot).
+A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.442 V, and 10 ns and 1 ns falls by 0.537 and 0.547 V, while a 1 us fall gives 0.259 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 24641d2, extracted core and shifter, outside CI). With the clock stopped in hold the input draws at most 8.7 nA at 3.5 V over 40 ms (leak testbench at ff_hot in the CI run named under Results, extracted core and shifter).
 
 ## Open items
 
