@@ -5,8 +5,9 @@
 * filter the clock input
 * The first stage has a single input, so its switches turn off before the other
 * side conducts and lift their drains by Ron*Cgd*dV/dt (near 20 ps at ss_cold).
-* A 60 ns input time constant keeps that below 0.3 mV at every corner.
-XRIN CLK c0 VSS sky130_fd_pr__res_high_po_0p35 l=600 $ about 560 kohm
+* A 40 ns input time constant keeps that within 0.4 mV of the rail at ff_hot and sets
+* most of the aperture delay. At 60 ns the sampling instant trailed CLK by 113 ns at ss_cold.
+XRIN CLK c0 VSS sky130_fd_pr__res_high_po_0p35 l=400 $ about 370 kohm
 XCIN c0 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ about 100 fF
 cwire_c0 c0 VSS 2f
 
@@ -51,5 +52,32 @@ cwire_n2s n2s VSS 1f
 cwire_hldb HLDB VSS 2f
 cwire_trk TRK VSS 2f
 cwire_pckb PCKB VSS 2f
+
+* hold the hold-side outputs low until G has fallen
+* At ss_cold the first stage turns both sides over at nearly the same CLK level, so
+* n1 rises as TRK falls, while the core still needs about 10 ns to discharge G.
+* The clamps conduct only from TRK's fall until a delayed copy of TRK has fallen.
+* Clamping before TRK falls loads p1 through the resistor string and delayed TRK by
+* 15 ns at ss_cold. The delay is buffered, since an RC on TRK itself slowed it too.
+XPD1 trkn TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 trkn TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTD trkn trkr VSS sky130_fd_pr__res_high_po_0p35 l=300 $ about 280 kohm
+XCTD trkr VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 $ about 72 fF, 20 ns at tt
+XPD2 trkd trkr VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND2 trkd trkr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCH HLD trkd hldc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCHW hldc trkn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCP PCK trkd pckc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCPW pckc trkn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCG BGND trkd bgndc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCGW bgndc trkn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCTN trkn VSS sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1 $ absorbs the Miller kick of TRK's rise, 0.5 mV over VDD without it
+cwire_trkn trkn VSS 1f
+cwire_trkr trkr VSS 2f
+XCTDD trkd VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ holds trkd on VDD against the kick of TRK's fall, which lifted it 0.6 mV at ff_hot
+cwire_trkd trkd VSS 2f
+cwire_hldc hldc VSS 0.5f
+cwire_pckc pckc VSS 0.5f
+cwire_bgndc bgndc VSS 0.5f
 
 .ends clkgen

@@ -109,3 +109,13 @@ Gate left high in hold at ss_cold
 ---------------------------------
 
 With the drawn core and shifter and the new pump, G stays at up to 2.6 V during hold at ss_cold, BGND rises 4.5 ns before G has fallen through VDD/2, and the aperture delay reaches 102.5 ns (thd and clkgen testbenches in the CI run named in the README, extracted core and shifter). The same rows were met on the first cut's schematic. The cause has not been found yet; the low VPUMP at ss_cold (see "Drawn shifter loads the pump") is the first suspect, since LSOB then cannot hold the PG reset PMOS off. The rows stand in signoff/pending.
+
+Hold phase raised before the gate fell at ss_cold
+-------------------------------------------------
+
+The cause of "Gate left high in hold at ss_cold" above was the clock generator, not the pump. At ss_cold its first stage turns both sides over at nearly the same CLK level, so HLD, PCK and BGND began to rise 40 ns before TRK fell and crossed VDD/2 about 7 ns after it, while the core needed another 9 ns to pull G down (thd testbench at ss_cold with the core's nodes saved, extracted core and shifter, reltol 1e-4). BOOT then rose early, and the precharge NMOS pulled CT, and G with it, down while the switch was still on. A first fix clamped the three outputs by a delayed copy of TRK taken through an RC on TRK itself, and the RC's load slowed TRK's fall by 17 ns at ss_cold. Clamps that conducted through the whole track loaded p1 through the resistor string and slowed TRK by 15 ns. The clamps now conduct only from TRK's fall until a buffered, 20 ns delayed copy of TRK has fallen. At ss_cold G's highest level in hold fell from 2.605 V to 4 mV (thd testbench at ss_cold, extracted core and shifter), and with the shorter input RC of the next note BGND waits 28.6 ns after G at ss_cold, 20.7 ns at tt and 18.3 ns at ff_hot (clkgen testbench).
+
+Aperture delay at ss_cold
+-------------------------
+
+With the hold phase no longer pulling G down early, the sampling instant trailed the CLK fall by 113 ns at ss_cold, against the project's 100 ns bound (thd testbench, ss_cold, extracted core and shifter). Most of it is the clock generator's input RC of 60 ns. At 40 ns the aperture delay is 74.1 ns at ss_cold and THD there is -75.6 dB, and the clock generator's own devices still stay within 0.4 mV of the rail at ff_hot (stress testbench). Two new 1.8 V inverters in the clamp timing were kicked 0.5 and 0.6 mV over VDD at ff_hot by TRK's edges, over the 1.98 V limit, and small MIM capacitors on their outputs bring them down to the level that the clock generator's other devices already reached, 1.9804 V. The stress script reports that figure to the millivolt, as 1.980 V, so the 1.8 V stress row holds only to that resolution.
