@@ -105,10 +105,27 @@ Drawn shifter loads the pump
 
 The drawn level shifter routes every net on a met3 trunk across one channel, and its extraction puts about 15 fF on each latch node and 6 fF on LSO and LSOB, against 1 to 2 fF estimated. Its charge from VPUMP per hold edge rose from 0.15 pC to 0.33 pC at ss_cold, and VPUMP's minimum at ss_cold fell below 4.2 V (pump testbench, extracted shifter, reltol 1e-4). Four attempts were run, none enough: the first layout gave 4.065 V; supply rails outside the channel and ports labelled at their trunks' ends gave 4.082 V; stage 2 capacitors of 1.5 times the area gave 4.098 V; a reservoir of twice the area on top of that gave 4.061 V and a start-up of 21.4 us. Stage 1 capacitors of 45 by 45 um gave 4.102 V. With VPUMP near 4.1 V, LSOB no longer holds the PG reset PMOS off when CT passes about 5 V, and mismatch sample 6 of the vgs testbench at ss_cold lost its gate drive above 1.6 V of input (vgs_min_v -0.44 V). The fix still open is a shifter drawn with short local latch wiring, or a pump with more output.
 
+The shifter has since been redrawn with local latch wiring (see the three notes that follow). Its extraction puts 4.6 fF on lso_n and 4.8 fF on lsob_n, and VPUMP's minimum at ss_cold is 4.201 V, with 4.202 V at reltol 1e-5 (pump testbench, extracted core and shifter). The charge per hold edge is 0.198 pC at ss_cold and 0.256 pC at ff_hot (shifter_output testbench, extracted core and shifter, reltol 1e-4). All eight mismatch samples of the vgs testbench at ss_cold now keep between 1.433 and 1.435 V of gate drive.
+
 Gate left high in hold at ss_cold
 ---------------------------------
 
 With the drawn core and shifter and the new pump, G stays at up to 2.6 V during hold at ss_cold, BGND rises 4.5 ns before G has fallen through VDD/2, and the aperture delay reaches 102.5 ns (thd and clkgen testbenches in the CI run named in the README, extracted core and shifter). The same rows were met on the first cut's schematic. The cause has not been found yet; the low VPUMP at ss_cold (see "Drawn shifter loads the pump") is the first suspect, since LSOB then cannot hold the PG reset PMOS off. The rows stand in signoff/pending.
+
+N-tip implants between shared rings
+-----------------------------------
+
+The first compact NMOS row placed neighbours 2.13 um apart, so that their tap rings shared one side. The N-tip implants around the diffusions were then 0.68 um apart, and DRC failed hvntm.2 (0.7 um) between every pair. The NMOS are now 2.15 um apart (2.4 and 2.65 um next to the 1 um long devices). The ring sides overlap by 0.02 um more than a shared side and still merge.
+
+Latch nodes coupled across the centre
+-------------------------------------
+
+The first redraw reached the cross-coupled gates of the latch PMOS and of the keepers with tracks that crossed the centre of the channel. Its extraction put 5.84 fF on lso_n, 1.17 fF of it to lsob_n, and the charge per hold edge was 0.210 pC at ss_cold and 0.272 pC at ff_hot (shifter_output testbench, extracted core and shifter). Magic couples parallel wires up to 8 um apart, so tracks a micron apart still added several tenths of a femtofarad each. Each latch PMOS now sits on the far side from its cascode, so the crossing is carried by the cascode nodes and each latch node reaches its gates on its own side. The latch nodes run on metal3 straps inside the rows, and the guard is 1 um wide. Each latch node now carries 4.6 to 4.8 fF, 0.58 fF of it to the other, and each cascode node 3.8 to 3.9 fF.
+
+Hold-edge charge at ff_hot
+--------------------------
+
+With the latch nodes at 4.6 and 4.8 fF the shifter takes 0.256 pC from VPUMP per hold edge at ff_hot, against 0.2 pC (shifter_output testbench, extracted core and shifter, reltol 1e-4). About 1.8 fF of each latch node lies inside the kit's generated devices, since each 5 V gate contact carries about 0.3 fF. The two drawn layouts (5.84 and 4.59 fF on lso_n) extrapolate to about 0.18 pC with no wiring at all, so layout cannot meet the row at ff_hot. The row stays in signoff/pending until the circuit or the pump changes.
 
 Hold phase raised before the gate fell at ss_cold
 -------------------------------------------------
