@@ -34,5 +34,10 @@ let threshold = 0.98*vpump_final
 meas tran t_settle when v(xdut.vpump)=$&threshold cross=last
 let settle_us = (t_settle - 1u)*1e6
 print settle_us
+
+* Write the output for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata pump.txt v(xdut.vpump) v(xdut.vtap)
 .endc
 .end

@@ -20,7 +20,7 @@ xclk clk trk trkb hld hldb bgnd pck pckb vdd 0 clkgen
 xpump pck pckb vtap vpump boot vdd 0 pump
 vmeter vpump vpump_shifter 0
 xls trk trkb lso lsob vtap vpump_shifter vdd 0 shifter
-xcore vin vout trk hldb bgnd lso lsob boot vdd 0 core
+xcore vin vout trk hldb bgnd lso lsob vdd 0 core
 xhold vout 0 hold
 xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 

@@ -25,6 +25,7 @@ cwire_p1s p1s VSS 1f
 cwire_n1s n1s VSS 1f
 cwire_p1 p1 VSS 2f
 cwire_n1 n1 VSS 2f
+XCBG BGND VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 $ 72 fF holds BGND, high through 140 kohm in hold, against the core's RST edge, which lifted it 9 mV over VDD at ff_hot
 cwire_bgnd BGND VSS 2f
 
 * copy p1 and n1 to the hold-side outputs
@@ -46,6 +47,10 @@ XP2C HLDB VSS p2s VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XR2 HLDB TRK VSS sky130_fd_pr__res_high_po_0p35 l=150 $ about 140 kohm, sets the late TRK and HLDB edges
 XN2C TRK VDD n2s VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, TRK load absorbs its charge
 XN2S n2s p1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L
+* Hold HLDB low through hold directly, not only through XR2 and TRK's pull-down.
+* Through 140 kohm the core's RST inverter, flipped by LSOB as the shifter resolves at
+* start-up, kicked HLDB up by 0.12 V and lifted n1, p1 and BGND 9 mV over VDD at ff_hot.
+XNHB HLDB n1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRPKB HLDB PCKB VSS sky130_fd_pr__res_high_po_0p35 l=20 $ isolates the 50 fF PCKB load
 cwire_p2s p2s VSS 1f
 cwire_n2s n2s VSS 1f

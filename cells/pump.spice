@@ -46,16 +46,40 @@ XNL4 ckb3b ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2
 XPL4 ckb3b ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Drive plates in phase with PCK
-XNDA plate_a ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ near 1 ns into 2.5 pF at ss_cold, no faster than the wells can follow at ff
-XPDA plate_a ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XNDP plate_p ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPDP plate_p ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* plate_p waits for act, so at the first edge flyp falls only after flyq has risen.
+XNDA plate_a ck3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.6 ns edges at ff_hot, 0.7 to 1.1 ns at ss_cold, so the wells keep up
+XPDA plate_a ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XNDP plate_p ck3b ndp VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the plain driver, as two are in series
+XNDP2 ndp act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPDP plate_p ck3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPDP2 plate_p act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds plate_p high until act rises
+cwire_ndp ndp VSS 1f
 
 * Drive plates in phase with PCKB
-XNDB plate_b ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPDB plate_b ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XNDQ plate_q ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPDQ plate_q ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* plate_b waits for act, so at the first edge flyb rises only after BOOT has
+* fallen and turned its well selector on.
+XNDB plate_b ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNDB2 plate_b actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds plate_b low until act rises
+XPDB plate_b ckb3b pdb VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice XPDA, as two are in series
+XPDB2 pdb actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XNDQ plate_q ckb3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches plate_p's series pair
+XPDQ plate_q ckb3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cwire_pdb pdb VSS 1f
+
+* Mark the first track
+* act is low from power-up to the first track and high from then on, also
+* through a stopped clock, so only the first edge is split. The set device
+* takes its source from ckb2 and the keeper its gate from run, so neither
+* can hold act up at the operating point. A latch with its set PMOS on VDD
+* found act high there at ff_hot.
+XMACP act ck2 ckb2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splits the first edge by about 40 ns at ss_cold and 8 ns at ff_hot
+XMACK VDD run act VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps act once VTAP is up
+XMACN act actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the set device
+XMAIP actb act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAIN actb act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCACT act VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 128 fF sets the split
+cwire_act act VSS 2f
+cwire_actb actb VSS 2f
 
 * Gate-drive plates for stage 2
 * Each gate plate takes an early edge from its own chain (ck2, ckb2) and a late
@@ -71,7 +95,7 @@ XNAP1 plate_gpp plate_p nand_p VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 a
 XNAP2 nand_p ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPNQ1 nor_q ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPNQ2 plate_gnq plate_q nor_q VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XNNQ1 plate_gnq ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNNQ1 plate_gnq ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, so hn's clamp holds gnq on VTAP on a restart
 XNNQ2 plate_gnq plate_q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPAQ1 plate_gpq ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPAQ2 plate_gpq plate_q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -83,15 +107,13 @@ cwire_nand_p nand_p VSS 1f
 cwire_nand_q nand_q VSS 1f
 
 * Stage 1 doubler
-* C1 of 2.5 pF keeps the VTAP drop near 0.1 V for 0.2 pC per transfer and
-* sets the start-up slope. Transfer devices are small to limit reversion at
-* the edges; they still settle in a few ns against 250 ns phases. A flying
-* node with no charge falls a full VDD at its first edge, to about 0 V, so
-* the NMOS sit in the substrate, where no well can be left above them.
-XC1A BOOT plate_a sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-XC1B flyb plate_b sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-cwire_plate_a plate_a VSS 49f
-cwire_plate_b plate_b VSS 49f
+* Transfer devices are small to limit reversion at the edges; they still
+* settle in a few ns against 250 ns phases. The NMOS sit in the substrate,
+* where no well can be left above them.
+XC1A BOOT plate_a sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 $ 3.2 pF, for VTAP's drop under the drawn shifter's load and the start-up time
+XC1B flyb plate_b sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+cwire_plate_a plate_a VSS 64f
+cwire_plate_b plate_b VSS 64f
 XMN1A VDD flyb BOOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on VSS, still 0.35 V overdrive at ss_cold
 XMN1B VDD BOOT flyb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1A VTAP flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,16 +122,28 @@ cwire_boot BOOT VSS 5f
 cwire_flyb flyb VSS 5f
 
 * Hold the stage 1 n-well on the highest node
-* XMW1C ties it to VTAP once VTAP clears VDD.
+* Nothing pulls the well down, so through start-up it keeps the highest level
+* reached and a rising node meets it from below. A tie to VTAP let it fall
+* back between edges.
 XMW1A nwell1 flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ follows the first edge, when VTAP is still low
 XMW1B nwell1 BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMW1C nwell1 VDD VTAP nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_nwell1 nwell1 VSS 20f
+XCW1 nwell1 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF holds the well within 0.1 V of VDD while BOOT first falls
 
-* Start VTAP and VPUMP from VDD
-* Both rails sit near VDD before the first edge, so no flying node or gate
-* node is kicked far below VSS.
-XSUT VDD VDD VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once VTAP passes VDD
+* Tie the idle stage 1 to VDD
+* run follows VTAP once VTAP is a threshold over VDD and is near 0 V before,
+* so the ties hold BOOT, flyb and VTAP on VDD at the operating point and let
+* go once the pump runs. BOOT then falls to about 0 V at the first edge, not
+* below VSS, and the well never drops under the ties' VDD terminals.
+XMRUN run VDD VTAP nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRLK run VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage only
+XCRUN run VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ keeps the ties' gate kicks off run
+XMTIE BOOT run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, it costs start-up charge until run rises
+XMTIB flyb run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTIT VTAP run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_run run VSS 2f
+
+* Start VPUMP from VDD
 XSUP VDD VDD VPUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold VTAP
@@ -118,38 +152,36 @@ cwire_vtap VTAP VSS 5f
 
 * Stage 2 ratio pump
 * C2 drives the flying node and CF holds it, so the node swings
-* k = C2 / (C2 + CF + parasitics), about 0.76, of VDD. C2 + CF of 2.5 pF
-* sets the stage drop near 0.08 V.
+* k = C2 / (C2 + CF + parasitics), about 0.85, of VDD.
 XC2P flyp plate_p sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
 XC2Q flyq plate_q sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
-XCFP flyp VSS sky130_fd_pr__cap_mim_m3_1 W=16.5 L=16.5 MF=1
-XCFQ flyq VSS sky130_fd_pr__cap_mim_m3_1 W=16.5 L=16.5 MF=1
+XCFP flyp VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 $ 0.29 pF sets k for 4.25 V at ss_cold under the drawn shifter
+XCFQ flyq VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 cwire_plate_p plate_p VSS 38f
 cwire_plate_q plate_q VSS 38f
 XMN2P VTAP gnp flyp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2Q VTAP gnq flyq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2P VPUMP gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2Q VPUMP gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2P VPUMP gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ shares the shifter's track-edge draw with the flying node
+XMP2Q VPUMP gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 cwire_flyp flyp VSS 5f
 cwire_flyq flyq VSS 5f
 
 * Hold the stage 2 n-well on the highest node
 * The selectors gated by the other flying node follow a rising flying node
-* at start-up, before its output gate has fallen.
+* at start-up, before its output gate has fallen. A tie to VPUMP let the
+* well fall back between edges.
 XMW2P nwell2 gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2Q nwell2 gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX2P nwell2 flyq flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX2Q nwell2 flyp flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMW2C nwell2 VTAP VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_nwell2 nwell2 VSS 20f
 
 * Hold the stage 2 p-well under its lowest node
-* A flying node or gate node with no charge falls far below VTAP at its first
-* edge. The well sits a threshold below VTAP, so a selector gated by VTAP
-* turns on as soon as a node drops under the well, and the well follows it
-* down. The kit's pw2dn diode stalled ngspice here, so the well's junction to
-* its deep n-well, which is on VTAP, is a wire load.
-XMF2 VTAP VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the well only
+* The cross-coupled selectors keep the well on the lower flying node, and those
+* gated by VTAP catch a node that falls a threshold under VTAP. A diode from
+* VTAP that charged the well is gone, as it held the well on its nodes at the
+* operating point. The kit's pw2dn diode stalled ngspice here, so the well's
+* junction to its deep n-well, which is on VTAP, is a wire load.
 XMS2P flyp VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follows a 1 ns plate edge within 0.3 V
 XMS2Q flyq VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2P flyp flyq pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows the first edge, when VTAP is still low
@@ -166,7 +198,7 @@ XCGNQ gnq plate_gnq sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1
 cwire_plate_gnp plate_gnp VSS 3.2f
 cwire_plate_gnq plate_gnq VSS 3.2f
 XMGNP VTAP gnq gnp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNQ VTAP hn gnq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gnq on VTAP against its plate edge
+XMGNQ VTAP hn gnq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds gnq on VTAP against its plate edge
 cwire_gnp gnp VSS 3f
 cwire_gnq gnq VSS 3f
 
@@ -179,11 +211,11 @@ XMHN VTAP gnq hn pw2 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0
 cwire_hn hn VSS 2f
 
 * Stage 2 PMOS gate drive
-* 250 fF against about 20 fF holds the switch gates 0.92 VDD below VPUMP.
-XCGPP gpp plate_gpp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCGPQ gpq plate_gpq sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-cwire_plate_gpp plate_gpp VSS 4.8f
-cwire_plate_gpq plate_gpq VSS 4.8f
+* 390 fF against about 35 fF holds the switch gates 0.92 VDD below VPUMP.
+XCGPP gpp plate_gpp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCGPQ gpq plate_gpq sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+cwire_plate_gpp plate_gpp VSS 7.8f
+cwire_plate_gpq plate_gpq VSS 7.8f
 XMGPP VPUMP hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGPQ VPUMP gpp gpq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_gpp gpp VSS 3f
@@ -195,12 +227,14 @@ cwire_gpq gpq VSS 3f
 * rise, and ties the n-well to gpp until gpp has settled on VPUMP.
 XCHP hp ck2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 130 fF against about 8 fF of gate
 XMHP VPUMP gpp hp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it loses the race at the falling edge
-XMW2G nwell2 hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2G nwell2 hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the well on gpp's first rise
+XCHV hp VPUMP sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ hp follows part of VPUMP's droop in track, so it lands under the well in hold
 cwire_hp hp VSS 2f
 
 * Output reservoir
-* 2.2 pF keeps the droop from 0.2 pC near 60 mV.
-XCRES VPUMP VSS sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
+* 4 pF holds the drawn shifter's hold-edge draw, which lands while both stage 2
+* switches are open, near 0.1 V.
+XCRES VPUMP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 cwire_vpump VPUMP VSS 5f
 
 .ends pump

@@ -10,6 +10,6 @@
 xclk CLK TRK TRKB HLD HLDB BGND PCK PCKB VDD VSS clkgen
 xpump PCK PCKB VTAP VPUMP BOOT VDD VSS pump
 xls TRK TRKB LSO LSOB VTAP VPUMP VDD VSS shifter
-xcore VIN VOUT TRK HLDB BGND LSO LSOB BOOT VDD VSS core
+xcore VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS core
 xhold VOUT VSS hold
 .ends sampler

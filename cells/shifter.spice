@@ -6,7 +6,7 @@
 * A long pull-up holds the hold-entry flip until the core has discharged G.
 * Flipped sooner, the lift lets go of CB during the turn-off kick, and at
 * start-up, while VPUMP is below VIN, CB then rises 0.55 V over VIN at ff_hot.
-XMTRKP trk_inv TRK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, fast fall
+XMTRKP trk_inv TRK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow rise, fast fall; halved once the drawn latch flipped faster
 XMTRKN trk_inv TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip point near VDD/2
 XMTRKBP trkb_inv TRKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as TRK
 XMTRKBN trkb_inv TRKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

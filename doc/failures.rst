@@ -43,7 +43,9 @@ Correction: every figure in this note was read at ngspice's default reltol of 1e
 Pump start-up forward bias
 --------------------------
 
-At the first clock edges the pump's flying nodes fell below their VDD or VTAP p-wells and outran their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C, and VTAP went to about -1 V in the first microsecond. At the operating point VTAP and VPUMP sat near 0 V, every node whose plate is high at idle held no charge, and the stage 2 p-well on VTAP clamped VTAP down as those nodes fell. The pump now starts VTAP and VPUMP from VDD through two NMOS, holds VTAP on a 1 pF reservoir, places the stage 1 NMOS in the substrate and keeps the stage 2 p-well under its lowest node with selectors. At ff_hot the worst pump junction fell to 0.571 V at start-up and 0.367 V after a 3 ms stop (pump_startup testbench, schematic). This is not fixed. At ss_cold the stage 1 flying nodes idle at 0.54 V, so BOOT falls to -0.85 V at the first edge and forward-biases its own junction to the substrate, and at ff -40 C it falls to -0.67 V.
+At the first clock edges the pump's flying nodes fell below their VDD or VTAP p-wells and outran their n-wells, forward-biasing junctions by up to 1.03 V at ff 85 C and 1.28 V at ff -40 C, and VTAP went to about -1 V in the first microsecond. At the operating point VTAP and VPUMP sat near 0 V, every node whose plate is high at idle held no charge, and the stage 2 p-well on VTAP clamped VTAP down as those nodes fell. The pump now starts VTAP and VPUMP from VDD through two NMOS, holds VTAP on a 1 pF reservoir, places the stage 1 NMOS in the substrate and keeps the stage 2 p-well under its lowest node with selectors. At ff_hot the worst pump junction fell to 0.571 V at start-up and 0.367 V after a 3 ms stop (pump_startup testbench, schematic). At ss_cold the stage 1 flying nodes idled at 0.54 V, so BOOT fell to -0.85 V at the first edge and forward-biased its own junction to the substrate, and at ff -40 C it fell to -0.67 V.
+
+Correction: the third round fixed stage 1 and the restart, but not stage 2 at start-up (see the notes from "Stage 1 idles below VDD" on). The pump_startup testbench (extracted core and shifter, schematic pump, reltol 1e-4) now gives the pump's worst junction at start-up as 0.451 V at ff_hot, ff -40 C and tt and 0.542 V at ss_cold, all in stage 2, and on restart 0.293, 0.278, 0.254 and 0.196 V.
 
 Wells that follow their nodes
 -----------------------------
@@ -107,6 +109,48 @@ The drawn level shifter routes every net on a met3 trunk across one channel, and
 
 The shifter has since been redrawn with local latch wiring (see the three notes that follow). Its extraction puts 4.6 fF on lso_n and 4.8 fF on lsob_n, and VPUMP's minimum at ss_cold is 4.201 V, with 4.202 V at reltol 1e-5 (pump testbench, extracted core and shifter). The charge per hold edge is 0.198 pC at ss_cold and 0.256 pC at ff_hot (shifter_output testbench, extracted core and shifter, reltol 1e-4). All eight mismatch samples of the vgs testbench at ss_cold now keep between 1.433 and 1.435 V of gate drive.
 
+The hold-edge draw lands while both stage 2 switches are open, after gpq has risen early and before gpp has fallen late, so the reservoir carries it alone (0.11 V at ss_cold with 2.2 pF, design deck). The third round raised k from 0.76 to 0.85 (CF of 12 by 12 um), the reservoir to 4 pF, the stage 2 PMOS to 10 um with 390 fF gate capacitors, and C1 to 3.2 pF. VPUMP's minimum at ss_cold is 4.240 V, 10 mV under the project's 4.25 V target, with 5.268 V at ff_hot and 5.283 V at ff -40 C at most, and start-up in 13.4 us at ss_cold (pump testbench, extracted shifter, reltol 1e-4). All 8 mismatch samples of the vgs testbench at ss_cold now keep at least 1.414 V. The larger swing also raised the core's worst 5 V device to 5.409 V at ff_hot (stress testbench). Stage 2's larger output worsened its start-up crossings (see "Stage 2 crossings during start-up").
+
+Stage 1 idles below VDD
+-----------------------
+
+At the operating point nothing in the pump is above VDD, and at ss_cold the junction and gmin currents left BOOT and flyb at 0.54 to 0.77 V, so BOOT fell below VSS at the first edge. Weak PMOS ties from VDD to BOOT, flyb and VTAP, gated by run, now hold them on VDD until VTAP passes VDD by a threshold. run follows VTAP through a PMOS gated by VDD and is near 0 V before. BOOT then falls to about 0 V, and no stage 1 junction at the first edge is among the pump's worst at any corner (pump_startup testbench, design decks and the final runs named above).
+
+Stage 1 well selectors dead at the first edge
+---------------------------------------------
+
+At the first edge BOOT, flyb and nwell1 start from one level. A cross-coupled selector conducts only once the two flying nodes are a threshold apart, so the rising node leads its well by about half a threshold plus the lag of the edge. With the plate drivers made 2.4 times weaker, flyb still rose 0.50 V over nwell1 at ff_hot (design deck of the pump_startup testbench), so slower edges alone cannot fix it. The first edge is now split. plate_b and plate_p wait for act, which is low from power-up to the first track, so BOOT has fallen and turned on flyb's selector before flyb rises. In steady state the edges stay aligned. The wells also keep their highest level now, since a tie of nwell1 to VTAP, and of nwell2 to VPUMP, let each well fall back between edges during start-up.
+
+Split edge pulled the well under the ties
+-----------------------------------------
+
+In the split, flyb's selector joined nwell1 to flyb while flyb was still at its idle level, and at ss_cold that pulled the well 0.46 to 0.56 V under the ties' VDD terminals (design decks). flyb and VTAP are now tied to VDD as well, with VTAP's tie in place of the NMOS diode from VDD, so every terminal in the well sits at VDD before the first edge. A 100 fF MIM on the well holds it while BOOT first falls.
+
+Start-up latch set at the operating point
+-----------------------------------------
+
+act was first a latch set by a PMOS from VDD and held by a keeper gated by VPUMP. At ff_hot the operating point came out with act at 0.92 to 1.16 V, so the first edge was not split (design decks). The leakage of the set PMOS at 85 C and the keeper, whose gate sits at VDD less a threshold there, both held act up. The set PMOS now takes its source from ckb2 and the keeper its gate from run, and both are at 0 V at the operating point, so act can only come up by clocking.
+
+Early-gated p-well selectors
+----------------------------
+
+NMOS from flyp and flyq to pw2 gated by flyb and BOOT, meant to catch stage 2's first fall, turned on at each start-up hold entry while flyq was still high and pulled pw2 0.4 to 0.47 V over VTAP at ss_cold (design deck). Letting gpq fall early at the first edge, so that nwell2 follows flyq, emptied flyq into VPUMP before flyp fell and left flyp's selector without drive. Both were dropped.
+
+Stage 2 crossings during start-up
+---------------------------------
+
+This is not fixed. During start-up VPUMP lags VTAP, so before each edge the high flying node (near VPUMP) sits at or under the low one (near VTAP), and every crossing starts with no separation between the two. The cross-coupled selectors then stay off while the rising node passes nwell2 or the falling node passes pw2, as at the first edge of stage 1. flyq rose 0.451 V over nwell2 at 2.03 us at ff_hot (pump_startup and stress testbenches), and at the split first edge flyp fell 0.45 V under pw2 at tt and ff -40 C and 0.542 V at ss_cold, because flyq has shared its charge with VPUMP before flyp falls. A fix needs wells that do not take their drive from the other flying node, for example a p-well held a threshold under VTAP by a real bias, with the selectors gated by VTAP, and an n-well held over VPUMP in the same way.
+
+hp lands above the stage 2 n-well
+---------------------------------
+
+hp is restored to VPUMP in hold and floats in track, while VPUMP droops at the shifter's track-edge draw. At each hold entry hp returned 0.30 to 0.34 V over nwell2 at ff_hot (design decks). The larger reservoir and an 18 fF MIM from hp to VPUMP, through which hp follows part of the droop, give 0.293 V on restart at ff_hot (pump_startup testbench).
+
+TRK over VDD at reltol 1e-4
+---------------------------
+
+With the third-round pump the stress testbench at ff_hot read 1.981 V on the clock generator's TRK cascode, with TRK 1.3 mV over VDD at 2.09 us, early in start-up while VTAP rose through 1.8 to 1.9 V. The same deck run to 3 us at reltol 1e-5 never takes TRK over VDD (0.0 mV at most), so the figure is integration error at 1e-4 and not a circuit effect. The row has no margin at 1.98 V, so it misses on such errors.
+
 Gate left high in hold at ss_cold
 ---------------------------------
 
@@ -136,3 +180,53 @@ Aperture delay at ss_cold
 -------------------------
 
 With the hold phase no longer pulling G down early, the sampling instant trailed the CLK fall by 113 ns at ss_cold, against the project's 100 ns bound (thd testbench, ss_cold, extracted core and shifter). Most of it is the clock generator's input RC of 60 ns. At 40 ns the aperture delay is 74.1 ns at ss_cold and THD there is -75.6 dB, and the clock generator's own devices still stay within 0.4 mV of the rail at ff_hot (stress testbench). Two new 1.8 V inverters in the clamp timing were kicked 0.5 and 0.6 mV over VDD at ff_hot by TRK's edges, over the 1.98 V limit, and small MIM capacitors on their outputs bring them down to the level that the clock generator's other devices already reached, 1.9804 V. The stress script reports that figure to the millivolt, as 1.980 V, so the 1.8 V stress row holds only to that resolution.
+
+Precharge junction at start-up and at low input
+-----------------------------------------------
+
+The precharge NMOS had its p-well on VDD, so its source junction conducted whenever CT fell below VDD. At the operating point the gate PMOS was left on (PG floating, LSOB not yet resolved) and drained CT through the G discharge, and the first CB reset turned C3 over from its wrong-way charge (CB at VIN, CT near VDD) faster than BOOT, still low, let the precharge refill CT (0.675 V at start-up, 0.477 V at a low-input hold entry, stress testbench at ff_hot, extracted). The precharge is now a substrate NMOS gated by LSO, so CT may sag with no junction to forward-bias, and LSO's VPUMP swing gives it the overdrive at ss_cold that BOOT lacked. The core no longer uses BOOT.
+
+PG kicked over CT at the first hold entries
+-------------------------------------------
+
+TON's rise lifts PG by about 0.9 VDD, and when C3 holds less than that (wrong-way at start-up, or half charged while VPUMP is low), PG lands over CT and the PG reset drains' junctions in the CT well conduct (0.882 V, stress testbench at ff_hot, extracted; 0.82 V on the schematic after the precharge change). Three changes were needed. The core stays off (TRKH held low by EN) until a hold ends with CB reset below a threshold, and the reset lasts the whole hold until then. The CB reset waits for LSOB, so nothing is reset before the shifter resolves. The turn-on capacitor is split, and its second half rises only once LSOB has turned the PG reset on. A keeper PMOS on TON2 was then needed, because before the shifter resolves TON2 floats and C4b coupled PG into it (1.04 V over VDD at ss_cold).
+
+Hold entry drained C3 through the gate PMOS
+-------------------------------------------
+
+DIS started the G discharge two gates before TON's kick turned the gate PMOS off, so G was pulled down against C3 (CT fell from 1.81 V to 1.54 V at low input, ff_hot). TON now sits in the discharge stack, and DIS still ends the discharge first at the start of track. This removes the fight between the discharge and the gate PMOS, but it ties the sampling instant to TON's rise.
+
+PG reset drained C3 while VPUMP was low
+---------------------------------------
+
+While VPUMP sits below CT plus a threshold (start-up, and ss_cold with the drawn shifter), LSOB does not hold the PG reset PMOS off in track, C3 drains into CB and G is left above CT (0.52 V at 3.1 us, ff_hot). A PMOS gated by G now sits in series with it. The same change met vgs_mismatch at ss_cold (1.378 V, all 8 samples, before the final sizes).
+
+Node kicks inside the new logic
+-------------------------------
+
+Each floating stack node in the added logic was kicked past a rail by an edge on its neighbour: TONM and TONN below VSS by up to 0.54 V, EN and its series node 0.88 V over VDD from LSOB's edge, LSOI by 0.38 V, GN by 0.3 V, RSTP by 0.61 V. Stack orders were chosen so the device that turns off last drives a driven node, a device gated by LSOB was taken out of every PMOS series pair, and small MIMs hold GN, EN, TON2B, T2M and TRKHP. A 6 um by 6 um MIM on TON holds it within 0.24 V of VDD while the lift drags PG up at the start of track. A first attempt to delay TON's fall until the lift had finished made the overshoot worse, because the lift turns the switch on through PG's lag before any kick.
+
+CB fell below BODY at hold entry
+--------------------------------
+
+With the precharge on LSO, CT and CB start to fall about 30 ns before BGND grounds BODY, and CB fell below the feedback NMOS's p-well. A second body ground NMOS gated by LSO grounds BODY from the shifter's hold flip, after G has fallen.
+
+Clock nets lifted over VDD
+--------------------------
+
+Two effects put the 1.8 V stress row over 1.98 V at ff_hot. Wiring of EN and ENB beside the HLDB trunk kicked HLDB 9 mV below VSS; the three input buffers now stand apart at the left end with each PMOS over its NMOS. TRK still reads 1.9817 V at the first clock edge at reltol 1e-4, but a run of the first 1.2 us at reltol 1e-5 gives 1.9799 V, so that excess is integration error, not a circuit effect. stress_lv therefore still reads 1.982 V in CI.
+
+Gate left high in hold after the turn-on capacitor grew
+-------------------------------------------------------
+
+With C4 split and a 72 fF MIM on TON, the 1.5 um TON pull-up raises TON over about 15 ns at ss_cold, and the discharge, gated by TON, starts only then. G stayed at 4.96 V until 20 ns after TRK fell, after HLD had risen (stress testbench at ss_cold, extracted), and the thd testbench at tt reads gate_in_hold 1.57 V and an aperture delay of 64 ns (extracted core and shifter). This is not fixed. The fix to try is a wider TON pull-up (about 4 um), which does not change the capacitance ratio that holds TON's overshoot down.
+
+Level shifter flipped before the gate fell
+------------------------------------------
+
+With the redrawn level shifter and the core's discharge gated by TON, THD at tt fell from -78.4 dB (new core, old shifter) to -65.4 dB, and to -60.9 dB at ss_cold (thd testbench, extracted core and shifter, reltol 1e-4). The lighter latch flipped LSO about 12 ns after TRK fell, while G only began to fall once TON had risen through its 72 fF hold capacitor and the turn-on capacitor, so the lift let go, BODY was grounded and CB was pulled down while the switch was still on. A run with the old shifter layout gave -77.1 dB, and one with a TRK pull-up of twice the length in the shifter's schematic gave -81.9 dB, which located the race. Halving the pull-up's width in the drawn shifter alone was not enough (-62.6 dB). TON's pull-up is now 4.5 um wide, three times its former width, so G falls before the shifter flips, and THD is -84.6 dB at tt, -82.3 dB at ss_cold and -82.1 dB at ff_hot with the halved pull-up kept (thd testbench, extracted core and shifter).
+
+Clock generator nodes lifted by the core's RST edge
+---------------------------------------------------
+
+The core's CB reset is now held off by LSOB until the shifter resolves, so at start-up RST rises when LSOB falls, while HLDB is static. HLDB is held low only through 140 kohm, and RST's Miller kick lifted it by 0.12 V, and through the 0.44 fF of wiring between RST and BGND in the drawn core it lifted BGND, n1, p1, HLD and PCK about 9 mV over VDD at ff_hot, so the 1.8 V stress row read 1.989 V (stress testbench, extracted core and shifter). An NMOS gated by n1 now holds HLDB low in hold, and a 72 fF MIM holds BGND. The worst 1.8 V device is back to 1.9805 V, which the stress script reports as 1.980 V.

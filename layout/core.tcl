@@ -4,8 +4,8 @@ source layout/draw.tcl
 
 # Channel trunks
 set level 2.5
-foreach net {VSS TRK HLDB BGND BGN BGH DIS RST DLY TONM CBN CBM TRKH TON LSOB LSO BOOT
-             VIN VOUT BODY GM G PG CB CT VDD} {
+foreach net {VSS TRK HLDB BGND BGN BGH DIS RST DLY EN ENM ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
+             VIN VOUT BODY GN GM G PGS PG CB CT VDD} {
     trunk $net $level
     set level [expr {$level + $draw::pitch}]
 }
@@ -31,30 +31,46 @@ proc device {name type x w l nf drain gate source body} {
     hook $body {*}[dict get $terminals ring]
 }
 
-# Phase buffers and the timed CB reset, NMOS
-device xbd_n    n -52.5 0.42 0.5  1 DIS  TRK  VSS VSS
-device xbt_n    n -49   0.84 0.5  1 TRKH DIS  VSS VSS
-device xbr_n    n -45.5 0.42 0.5  1 RST  HLDB VSS VSS
-device xbg1_n   n -42   0.42 0.5  1 BGN  BGND VSS VSS
-device xbg2_n   n -38.5 0.42 0.5  1 BGH  BGN  VSS VSS
-device xton_na  n -35   1.5  0.5  1 TON  TRKH TONM VSS
-device xton_nb  n -31.5 1.5  0.5  1 TONM LSOB VSS VSS
+# Input buffers of the 1.8 V phases, NMOS
+# They sit apart at the left end, so no switching net runs beside the trunks of TRK, HLDB and BGND,
+# whose drivers in the clock generator are weak.
+device xbd_n    n -112  0.42 0.5  1 DIS  TRK  VSS VSS
+device xbr_n    n -108.5 0.42 0.5 1 RST  HLDB VSS VSS
+device xbg1_n   n -105  0.42 0.5  1 BGN  BGND VSS VSS
+
+# Phase buffers, the CB sense and the TON stack, NMOS
+device xbt_n    n -77   0.84 0.5  1 TRKH DIS  VSS VSS
+device xbt_nb   n -73.5 0.84 0.5  1 TRKH ENB  VSS VSS
+device xeb_n    n -70   0.42 0.5  1 ENB  EN   VSS VSS
+device xen_a    n -66.5 0.42 0.5  1 EN   BGH  ENM VSS
+device xen_b    n -63   2    0.5  1 ENM  CB   VSS VSS
+device xen_c    n -59.5 0.42 0.5  1 ENM  LSOB VSS VSS
+device xbr_nb   n -52.5 1    0.5  1 RST  LSOB VSS VSS
+device xbg2_n   n -45.5 0.42 0.5  1 BGH  BGN  VSS VSS
+device xton_nb  n -42   1.5  0.5  1 TON  LSOB TONM VSS
+device xton_na  n -38.5 1.5  0.5  1 TONM TRKH VSS VSS
+device xt2_na   n -84   1    0.5  1 TON2 LSOB T2M VSS
+device xt2_nb   n -87.5 1    0.5  1 T2M  TRKH VSS VSS
+device xt2_nk   n -91   0.42 0.5  1 T2M  TON2B VSS VSS
+device xt2i_n   n -94.5 0.42 0.5  1 TON2B TON2 VSS VSS
+
+# Timed CB reset, NMOS
 device xdl_n    n -17   0.42 20   1 DLY  RST  VSS VSS
 device xcbr_c   n  -2.5 1.5  1    1 CBN  DLY  VSS VSS
-device xcbr_b   n   1   1.5  1    1 CBM  RST  CBN VSS
+device xcbr_b   n   1   0.42 1    1 CBM  RST  CBN VSS
 device xcbr_a   n   4.5 1    1    1 CB   LSO  CBM VSS
 
 # Lift, helper, gate discharge and body ground, NMOS on the substrate
 device xlift_n  n   8   2    0.5  1 CB   LSOB VIN VSS
 device xhelp    n  11.5 1    0.5  1 PG   TRKH CB  VSS
 device xbg      n  15   1    0.5  1 BODY BGH  VSS VSS
-device xgd_s    n  18.5 4    0.5  1 GM   DIS  VSS VSS
+device xgd_s    n  18.5 4    0.5  1 GM   DIS  GN  VSS
 device xgd_c    n  22   4    0.5  1 G    VDD  GM  VSS
+device xgd_t    n  25.5 4    0.5  1 GN   TON  VSS VSS
 
-# Precharge NMOS in its own deep n-well, p-well on VDD
-device xpre     n  33   1    1    1 VDD  BOOT CT  VDD
-set well [deep_nwell 28.6 -6.1 37.4 3.0]
-hook VDD {*}[dict get $well top]
+# Precharge and the second body ground, NMOS on the substrate
+device xpre     n  31   0.42 2    1 VDD  LSO  CT  VSS
+device xbgl     n  37.5 1    0.5  1 BODY LSO  VSS VSS
 
 # Switch, body tie and feedback NMOS in one deep n-well on BODY
 device xfb      n  49   0.42 1    1 PG   G    CB   BODY
@@ -63,27 +79,39 @@ device xbt      n  66   0.42 16   1 BODY G    VIN  BODY
 set well [deep_nwell 44.6 -18.9 77.9 3.0]
 hook BODY {*}[dict get $well top]
 
-# Phase buffers and the timed CB reset, PMOS on VDD
-device xbd_p    p -50.75 0.84 0.5 1 DIS  TRK  VDD VDD
-device xbt_p    p -47.25 1.68 0.5 1 TRKH DIS  VDD VDD
-device xbr_p    p -43.75 0.84 0.5 1 RST  HLDB VDD VDD
-device xbg1_p   p -40.25 0.84 0.5 1 BGN  BGND VDD VDD
-device xbg2_p   p -36.75 0.84 0.5 1 BGH  BGN  VDD VDD
-device xton_pa  p -33.25 1.5  0.5 1 TON  TRKH VDD VDD
-device xton_pb  p -29.75 1.5  0.5 1 TON  LSOB VDD VDD
-device xdl_p    p -26.25 0.84 0.5 1 DLY  RST  VDD VDD
-join_wells -52.5 [expr {$channel_top + 0.61}] -24.5 [expr {$channel_top + 5.3}]
+# Input buffers of the 1.8 V phases, PMOS on VDD
+# Each stands right above its NMOS, which keeps the input trunks short and lightly loaded.
+device xbd_p    p -112   0.84 0.5 1 DIS  TRK  VDD  VDD
+device xbr_p    p -108.5 0.84 0.5 1 RST  HLDB VDD  VDD
+device xbg1_p   p -105   0.84 0.5 1 BGN  BGND VDD  VDD
+join_wells -113.2 [expr {$channel_top + 0.61}] -103.8 [expr {$channel_top + 5.3}]
+
+# Phase buffers, the CB sense and the TON drivers, PMOS on VDD
+device xbt_pa   p -75.25 3.36 0.5 1 TRKHP DIS VDD  VDD
+device xbt_pb   p -71.75 3.36 0.5 1 TRKH ENB  TRKHP VDD
+device xeb_p    p -68.25 0.84 0.5 1 ENB  EN   VDD  VDD
+device xbg2_p   p -54.25 0.84 0.5 1 BGH  BGN  VDD  VDD
+device xton_pa  p -50.75 4.5  0.5 1 TON  TRKH VDD  VDD
+device xton_pb  p -47.25 1.5  0.5 1 TON  LSOB VDD  VDD
+device xdl_p    p -43.75 0.84 0.5 1 DLY  RST  VDD  VDD
+device xen_p    p -36.6  0.42 2   1 EN   BGN  VDD  VDD
+device xdl_x    p -61.25 0.42 0.5 1 DLY  EN   VDD  VDD
+device xt2_p    p -82.25 0.84 0.5 1 TON2 LSOB VDD  VDD
+device xt2i_p   p -85.75 0.84 0.5 1 TON2B TON2 VDD VDD
+device xt2_k    p -89.25 0.84 0.5 1 TON2 TON2B VDD VDD
+join_wells -91 [expr {$channel_top + 0.61}] -34.1 [expr {$channel_top + 7.2}]
 
 # Lift PMOS, well on VIN
 device xlift_p  p   9.75 4    0.5 1 CB   LSO  VIN VIN
 
 # Gate PMOS and PG reset, wells on CT
 device xpg      p  40   6    0.5 1 G    PG   CT  CT
-device xpgr     p  43.5 3    0.5 1 PG   LSOB CT  CT
-join_wells 38.5 [expr {$channel_top + 0.61}] 45 [expr {$channel_top + 9.6}]
+device xpgr     p  43.5 2    0.5 1 PGS  LSOB CT  CT
+device xpgs     p  47   2    0.5 1 PG   G    PGS CT
+join_wells 38.5 [expr {$channel_top + 0.61}] 48.5 [expr {$channel_top + 9.6}]
 
 # Separate the rows by an n-well guard stripe on VDD
-hook VDD {*}[guard_stripe -56 80 [expr {$channel_top - 12}]]
+hook VDD {*}[guard_stripe -116 80 [expr {$channel_top - 12}]]
 
 # Capacitors above the PMOS row, each plate dropped to its trunk in met4
 set base [expr {$channel_top + 11}]
@@ -92,15 +120,22 @@ proc capacitor {name x w top bottom} {
     drop $top {*}[dict get $plates top]
     drop $bottom {*}[dict get $plates bottom]
 }
-capacitor xc3  45   27   CT  CB
-capacitor xc4  70    8   PG  TON
+capacitor xc3  45   30   CT  CB
+capacitor xc4a 66   5.7 PG  TON
+capacitor xc4b 76.5 5.7 PG  TON2
 capacitor xccb 20   11   CB  VSS
 capacitor xcdl -5   15.5 DLY VSS
 capacitor xcbm -20   4   CBM VSS
 capacitor xcbn -28   4   CBN VSS
+capacitor xcen -36   4   EN  VSS
+capacitor xcgn -44   3   GN  VSS
+capacitor xct2b -51  2   TON2B VSS
+capacitor xct2m -57  2   T2M VSS
+capacitor xcton -65  6   TON VSS
+capacitor xcthp -73  2   TRKHP VSS
 
 # Label the ports
-foreach net {VIN VOUT TRK HLDB BGND LSO LSOB BOOT VDD VSS} {
+foreach net {VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS} {
     pin $net
 }
 draw_trunks

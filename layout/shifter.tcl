@@ -129,7 +129,7 @@ set lsobp   [device xmlsobp   p  4.26 bottom $prow 0.42 0.5 bottom]
 set caspb   [device xmcaspb   p  9.34 bottom $prow 0.42 0.5 top]
 
 # Buffer PMOS row on VDD below the drive channel
-set trkp    [device xmtrkp  p -13.45  top $brow 1 3   top]
+set trkp    [device xmtrkp  p -13.45  top $brow 0.5 3   top]
 set tdp     [device xmtdp   p -10.07  top $brow 1 0.5 top]
 set hdp     [device xmhdp   p  -7.94  top $brow 1 0.5 top]
 set trkbp   [device xmtrkbp p  13.975 top $brow 1 0.5 top]
@@ -207,12 +207,15 @@ foreach terminals [list $lsop $latch $latchb $lsobp] {
 }
 
 # Feed VDD from a rail on the buffer PMOS rings, up both sides to the guard and the cascode gates
-set vdd_rail [at $trkp south]
+# The TRK pull-up is narrower than its neighbours, so its ring drops to the rail in metal1
+set vdd_rail [at $tdp south]
 set vdd_top [expr {$prow + 2.87}]
 rect metal1 [expr {$vdd_left - 0.16}] [expr {$vdd_rail - 0.1}] [expr {$vdd_right + 0.16}] [expr {$vdd_rail + 0.1}]
-foreach terminals [list $trkp $tdp $hdp $trkbp] {
+foreach terminals [list $tdp $hdp $trkbp] {
     mcon [at $terminals x] $vdd_rail
 }
+mcon [at $trkp x] [at $trkp south]
+segment metal1 [at $trkp x] [at $trkp south] [at $trkp x] $vdd_rail
 foreach x $vdd_ties {
     segment metal1 $x $vdd_rail $x [at $tdp y]
 }
