@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/sampler.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff layout crossings clean
+.PHONY: sim test unit signoff layout crossings plots clean
 
 # Run the main job: the THD bench at tt
 sim:
@@ -45,6 +45,15 @@ crossings:
 	  for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner -j 4 || status=1; \
 	  done; exit $$status; } 2>&1 | tee build/crossings/crossings.log
+
+# Draw the datasheet's plots from a sign-off run (RUN) and the drawn cells
+RUN ?= build/signoff/sampler
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: layout
+	mkdir -p doc/plots
+	$(PYTHON) scripts/plots.py --run $(RUN) --out doc/plots
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/core.gds doc/plots/core_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/shifter.gds doc/plots/shifter_layout.png
 
 clean:
 	rm -rf build spec

@@ -58,8 +58,8 @@ Findings
    * - R9
      - The precharge NMOS with its body on VSS is short of drive at ss_cold.
      - minor
-     - Its p-well is isolated and tied to VDD, its source in hold, so it keeps its full overdrive. Its gate BOOT falls with PCK, before TRK rises.
-     - boost_ratio and vgs (ss_cold)
+     - First a p-well tied to VDD with its gate on BOOT. That well forward-biased whenever CT sagged below VDD (at start-up and at low-input hold entry), so the precharge is now a substrate NMOS gated by LSO, whose VPUMP swing leaves it overdrive at ss_cold. The core no longer takes BOOT, which stays inside the pump.
+     - boost_ratio and vgs (ss_cold); junction_forward (stress bench, ff_hot)
 
 Second reading
 --------------
@@ -109,20 +109,20 @@ Review of the first cut
    * - R11
      - The pump's start-up forward-biased junctions by up to 1.03 V and stalled tight-tolerance runs at its first edge.
      - serious
-     - Start-up paths from VDD to VTAP and VPUMP, a 1 pF VTAP reservoir, stage 1 NMOS in the substrate and stage 2 wells that follow their nodes. Runs now finish from t = 0 at reltol 1e-4; the pump's worst junction is still 0.571 V at ff_hot.
-     - junction_forward (stress bench, ff_hot) and restart_forward (pump_startup bench, ff_hot); both open
+     - Start-up paths from VDD to VPUMP, weak ties that hold stage 1 and VTAP on VDD until VTAP rises, a VTAP reservoir, stage 1 NMOS in the substrate, a first edge split so that each well selector is on before its node moves, and wells that keep their highest level. Runs finish from t = 0 at reltol 1e-4. Stage 2 still forward-biases its n-well by 0.49 V at ff_hot during start-up, while VPUMP lags VTAP.
+     - junction_forward (stress bench, ff_hot; open, stage 2) and restart_forward (pump_startup bench, ff_hot)
    * - R12
      - A full-scale input step in hold lifted LSO over VPUMP, putting 5.626 V across the LSO output NMOS.
      - serious
-     - A 2 um keeper PMOS gated by LSOB holds LSO within about 0.13 V of VPUMP, and the lift devices are narrower (4 um and 2 um).
-     - stress_hv (stress bench, ff_hot), lso_over_pump (shifter_output bench, every corner), pump_min (ss_cold, open)
+     - A 2 um keeper PMOS gated by LSOB holds LSO within about 0.1 V of VPUMP, and the lift devices are narrower (4 um and 2 um). The shifter is drawn with local latch wiring, so its charge per edge no longer pulls VPUMP under 4.2 V at ss_cold.
+     - stress_hv (stress bench, ff_hot), lso_over_pump (shifter_output bench, every corner), pump_min (ss_cold)
    * - R13
      - Three mismatch seeds stalled ngspice at the pump's first edge.
      - serious
-     - Both pump phases come from PCK alone, so overlapping PCK and PCKB edges no longer set the alignment latches against each other. Every seed now finishes.
-     - vgs_mismatch (vgs bench, ss_cold, 8 seeds); sample 6 now finishes but misses the row (open)
+     - Both pump phases come from PCK alone, so overlapping PCK and PCKB edges no longer set the alignment latches against each other. Every seed finishes, and with VPUMP back over 4.2 V at ss_cold every seed meets the row.
+     - vgs_mismatch (vgs bench, ss_cold, 8 seeds)
    * - R14
      - The sampling instant trails the CLK fall by 26 to 98 ns.
      - minor
-     - Printed at every corner from a fit of the held samples. Not shortened, because the clock generator's input RC also keeps the 1.8 V stress row at 1.98 V.
-     - aperture_delay (thd bench, every corner)
+     - Printed at every corner from a fit of the held samples. The clock generator's input RC is shortened from 60 to 40 ns, and its hold-side phases are clamped until G has fallen, which also fixed G left high when HLD rose at ss_cold.
+     - aperture_delay (thd bench, every corner), gate_in_hold and body_ground_wait (thd and clkgen benches, every corner)
