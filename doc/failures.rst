@@ -230,3 +230,8 @@ Clock generator nodes lifted by the core's RST edge
 ---------------------------------------------------
 
 The core's CB reset is now held off by LSOB until the shifter resolves, so at start-up RST rises when LSOB falls, while HLDB is static. HLDB is held low only through 140 kohm, and RST's Miller kick lifted it by 0.12 V, and through the 0.44 fF of wiring between RST and BGND in the drawn core it lifted BGND, n1, p1, HLD and PCK about 9 mV over VDD at ff_hot, so the 1.8 V stress row read 1.989 V (stress testbench, extracted core and shifter). An NMOS gated by n1 now holds HLDB low in hold, and a 72 fF MIM holds BGND. The worst 1.8 V device is back to 1.9805 V, which the stress script reports as 1.980 V.
+
+Model's static run at a tighter tolerance
+-----------------------------------------
+
+The model's staircase run at tt (69 levels from 0.1 to 3.5 V, whole circuit, extracted core and shifter) was repeated once outside CI at reltol 1e-5. The held error moved by 0.007 mV on average and by 0.085 mV at the worst level, and the THD that the static error alone predicts moved from -84.30 dB to -84.52 dB. The THD figure is therefore converged by the project's 1 dB test, while single levels can move by slightly more than 0.05 mV, so the model's error curve is fitted with a ninth-order polynomial rather than read level by level.
