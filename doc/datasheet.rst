@@ -1,0 +1,266 @@
+Liverail sampler
+================
+
+The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on SKY130. It samples 0 to 3.5 V directly from a 1.62 to 1.98 V supply at 1 MS/s, so you can read the 3.3 V module rail and the laser-driver bias node with no resistive attenuator in front of the converter. The sampling switch is a g5v0d10v5 NMOS in deep n-well whose gate is bootstrapped above its input by the over-supply scheme of *Switch Bootstrapping for Precise Sampling Beyond Supply Voltage* (Aksin, Al-Shyoukh and Maloberti, IEEE Journal of Solid-State Circuits, 2006, Section III). Every PMOS well is tied to its own source, so no well diode conducts into the supply when the input rises above VDD. The circuit draws no static current.
+
+Design
+------
+
+.. code-block:: text
+
+    CLK --> clkgen --- TRK TRKB HLDB BGND (1.8 V) ----------+--------------+
+             | PCK                                           v              v
+             v                                            shifter --LSO--> core --VOUT--> hold 2 pF --> SAR DAC
+           pump --- VTAP (about 2 VDD), VPUMP (4.2 to 5.45 V) -+    LSOB          ^
+                                                                       VIN (through the source impedance)
+
+The clock generator splits CLK into 1.8 V track and hold phases with non-overlap gaps, and it holds the hold-side phases until the switch gate has fallen. The two-stage charge pump makes VPUMP, near 2.4 VDD, and a tap VTAP near 2 VDD that biases the level shifter's cascodes. The level shifter turns TRK into LSO and LSOB, which swing from 0 to VPUMP. In the core, the boost capacitor C3 is precharged to VDD in hold by a substrate NMOS gated by LSO. In track its bottom plate is lifted to VIN by a PMOS gated by LSO, and the gate PMOS joins its top plate to the switch gate G. The switch's p-well and deep n-well (BODY) follow the input from below through a slow tie while tracking, and are grounded in hold after G has fallen. At the end of track a turn-on capacitor kicks the gate PMOS off before G is discharged, so the boost capacitor keeps its charge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - VIN
+     - input
+     - 0 to 3.5 V
+   * - VOUT
+     - output
+     - held sample on the 2 pF hold capacitor; the testbenches load it with 0.5 pF for the SAR's DAC
+   * - CLK
+     - input
+     - 0 to VDD, high for track (250 ns of each 1 us at 1 MS/s)
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Sample rate
+     - 1 MS/s, track for 250 ns of each period
+   * - Input
+     - 0 to 3.5 V through a source of about 1 kohm
+   * - Input slew in track
+     - a full-scale fall must take at least 1 us (see Special cases)
+   * - Start-up
+     - clock for 20 us before the first sample that counts
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - ss_cold
+     - tt
+     - ff_hot
+     - Limit
+     - From
+   * - THD of the held samples
+     - dB
+     - -82.283
+     - -84.574
+     - -82.136
+     - at most -62
+     - extracted
+   * - THD of the held samples, model
+     - dB
+     - -82.74
+     - -84.291
+     - -80.997
+     - at most -62
+     - model
+   * - Gate drive while tracking, least
+     - V
+     - 1.4432
+     - not run
+     - not run
+     - at least 1.3
+     - extracted
+   * - Boost ratio, least
+     - -
+     - 0.8961
+     - 0.8857
+     - 0.8746
+     - at least 0.85
+     - extracted
+   * - Settling error after a 0 to 3.5 V step
+     - mV
+     - 0.272
+     - not run
+     - not run
+     - at most 0.85
+     - extracted
+   * - Supply current at 1 MS/s
+     - uA
+     - not run
+     - 10.29152
+     - not run
+     - at most 20
+     - extracted
+   * - Aperture delay after the CLK fall
+     - ns
+     - 86.2
+     - 43.99
+     - 23.67
+     - at most 100 (project's own)
+     - extracted
+   * - VPUMP, least
+     - V
+     - 4.26579
+     - not run
+     - not run
+     - at least 4.2
+     - extracted
+   * - VPUMP, greatest
+     - V
+     - not run
+     - not run
+     - 5.269193
+     - at most 5.45
+     - extracted
+   * - Pump start-up
+     - us
+     - 13.39507
+     - 10.33751
+     - 9.30794
+     - at most 20
+     - extracted
+   * - G in hold, highest
+     - V
+     - 0.0002188139
+     - 0.000256149
+     - 0.0002639989
+     - at most 0.2
+     - extracted
+   * - 1.8 V device stress
+     - V
+     - not run
+     - not run
+     - 1.98
+     - at most 1.98
+     - extracted
+   * - 5 V device stress
+     - V
+     - not run
+     - not run
+     - 5.326
+     - at most 5.5
+     - extracted
+   * - Junction forward bias
+     - V
+     - not run
+     - not run
+     - 0.49
+     - at most 0.3
+     - extracted
+   * - Input current, switch off, clock stopped
+     - nA
+     - not run
+     - not run
+     - 18835.45
+     - at most 50
+     - extracted
+   * - Hold feedthrough at 476.5625 kHz
+     - dB
+     - not run
+     - not run
+     - -55.25818933
+     - at most -66 (stretch)
+     - extracted
+   * - SNDR at 476.5625 kHz, 4096 samples, model
+     - dB
+     - not run
+     - 81.654
+     - not run
+     - at least 62 (stretch)
+     - model
+
+.. image:: plots/spectrum_tt.png
+   :width: 500
+
+.. image:: plots/gate_drive.png
+   :width: 500
+
+.. image:: plots/pump_startup.png
+   :width: 500
+
+The plots are drawn by `make plots` (scripts/plots.py and scripts/layout_png.py) from the CI run above.
+
+Timing
+------
+
+The held sample is taken a fixed aperture delay after the CLK fall, while G falls through the switch's threshold. The SAR must start its conversion after that instant. The delay below is fitted to the held samples of the thd testbench (offset, gain and phase of the test sine) in the CI run named above.
+
+At 1.62 V, slow, -40 C the sampling instant trails the CLK fall by 86.2 ns, at tt by 44.0 ns and at 1.98 V, fast, 85 C by 23.7 ns.
+
+Supply current at 1 MS/s is 10.3 uA at tt (thd testbench, CI run above).
+
+Model
+-----
+
+`model/sampler_model.py` predicts a held sample as the input at the sampling instant, delayed by the track-mode time constant at that input, plus the static error of one sample, plus hold feedthrough, plus noise::
+
+    v_held = x(t - (R_source + R_on(x)) C_hold) + e(x) + a (x(t_read) - x(t)) + n
+
+Its parameters come from block runs that it makes at each corner through the sign-off netlist (extracted core and shifter): a staircase of 69 DC levels from 0.1 to 3.5 V gives the static error e(x) after BGND has risen, and the gate and body voltages at the end of each track; a DC run of the switch's own devices at those voltages gives R_on(x); an AC run of the held node gives C_hold; a hold-mode run with a full-scale 476.5625 kHz input gives the feedthrough a. The noise n is kT/C from C_hold, with a fixed seed. A `.noise` run of the track network is printed beside it as an estimate from .noise; the kit's fully-on g5v0d10v5 can make that figure read low.
+
+At tt the model gives -84.29 dB against the transistors' -84.57 dB, 0.28 dB apart, and 81.7 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.4 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -82.74 dB at ss_cold and -81.00 dB at ff_hot, against -82.28 and -82.14 dB on the transistors.
+
+.. image:: plots/held_error.png
+   :width: 500
+
+The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body tie taken to VSS in the schematic and the layout) moved the model's THD at tt to -55.1 dB on the core before its last revision (model run outside CI); in CI it must fail model_thd_tt.
+
+Special cases
+-------------
+
+**Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.556 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, and by 0.191 V in 1 us (falling testbench, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
+
+**Clock stopped.** With CLK held low the pump's output decays, but the bottom-plate reset has ended early in hold, so no path from VIN to ground opens. On the previous revision of the core the input drew at most 8.7 nA at 3.5 V over 40 ms at ff_hot. The current revision draws up to 18.8 uA in the same test (leak testbench, CI run above), so you must not stop the clock for milliseconds with this revision until that is mended; it stands in signoff/pending.
+
+**Start-up.** VPUMP settles within 13.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.56 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot).
+
+Drawn cells
+-----------
+
+The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`) from the kit's device generators, DRC clean and LVS matched in the CI run above. The core takes 17,773 um2 (boost capacitor, hold-side MIMs and the deep n-wells included) and the shifter 576.6 um2. The clock generator, pump and hold capacitor are not drawn; they are simulated from their schematics with estimated wire loads.
+
+.. image:: plots/core_layout.png
+   :width: 600
+
+.. image:: plots/shifter_layout.png
+   :width: 600
+
+Not met or not run
+------------------
+
+- Junction forward bias: the pump's stage 2 forward-biases its n-well by 0.49 V at start-up at ff_hot, against 0.3 V. Every core junction stays at or under 0.23 V.
+- Input current with the clock stopped: 18.8 uA at ff_hot, against 50 nA, on this revision of the core.
+- The level shifter takes 0.36 pC from VPUMP per hold edge at ff_hot, against the project's 0.2 pC.
+- Hold feedthrough (a stretch row): -55.3 dB against -66 dB.
+- At the crossings (doc/crossings.rst) the pump does not start at sf 1.62 V -40 C, VPUMP's minimum falls to 4.16 to 4.19 V at three 1.62 V crossings, and the 1.8 V stress reads 1.981 V at three 1.98 V crossings.
+- The planted gate-PMOS well fault cannot be shown caught while the junction row fails, and the planted p-well fault moves the model's THD only to -73.05 dB, short of the limit.
+- The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.
+- Transistor THD and settling on this revision were not rerun at reltol 1e-5; the model's staircase run was, and its THD moved by 0.22 dB.

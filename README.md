@@ -3,46 +3,47 @@
 The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on SKY130. It samples 0 to 3.5 V directly from a 1.62 to 1.98 V supply, so the 3.3 V module rail and the laser-driver bias node can be read with no resistive attenuator. The sampling switch is a g5v0d10v5 NMOS in deep n-well whose gate is bootstrapped above its input by the over-supply scheme of *Switch Bootstrapping for Precise Sampling Beyond Supply Voltage* (Aksin, Al-Shyoukh and Maloberti, IEEE Journal of Solid-State Circuits, 2006, Section III). Every PMOS well is tied to its own source, the boost capacitor's bottom plate is lifted to the input through a gate that a level shifter drives from an on-chip charge pump, and the gate PMOS is turned on by a coupling capacitor and a helper NMOS, then held by a feedback NMOS. While tracking, the switch's p-well and deep n-well follow the input from below, so its threshold stays flat. In hold they are grounded, after the gate has fallen. The circuit draws no static current.
 
 ```
- CLK ─► clkgen ── TRK HLDB BGND (1.8 V) ─────────────────┬──────────────┐
-          │ PCK PCKB                                       ▼              ▼
+ CLK ─► clkgen ── TRK TRKB HLDB BGND (1.8 V) ─────────────┬──────────────┐
+          │ PCK                                            ▼              ▼
           ▼                                             shifter ─LSO──► core ─VOUT─► hold 2 pF ─► SAR DAC
-        pump ── VTAP (about 2 VDD), VPUMP (4.2 to 5.45 V) ─┘   LSOB        ▲  ▲
-          └──────────────────── BOOT ─────────────────────────────────────┘  │
+        pump ── VTAP (about 2 VDD), VPUMP (4.2 to 5.45 V) ─┘   LSOB        ▲
                                                               VIN (1 kohm source in benches)
 ```
-
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d3d3bee on 2026-12-24, with an empty HOME. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The verdict was SIGNOFF OPEN: every miss stands in `signoff/pending`. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's rows wait for the model. The tolerance was shown converged on the schematic (THD at tt moved by 0.3 dB and the settling error by less than 0.05 mV between reltol 1e-4 and 1e-5); no run at 1e-5 has been made on the extracted core and shifter, so the sub-millivolt settling figure and the THD figures below are not yet shown converged on the extraction. The drawn shifter's wiring loads the pump, which is why pump_min, vgs_mismatch and the rows at ss_cold that follow them are missed; doc/failures.rst records the attempts.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24, with an empty HOME (45 minutes, while `make crossings` shared the machine). The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. That run ended in SIGNOFF FAIL, because the stopped-clock input current and the planted p-well fault had not yet been listed in `signoff/pending`; commit 3d65434 lists them and changes no circuit. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's staircase run, repeated at reltol 1e-5, moved its THD by 0.22 dB (see doc/failures.rst); the transistor THD and settling figures of this revision were not rerun at 1e-5.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -67.661 | dB | ff_hot | -78.829 | -67.661 | met, core and shifter extracted |
-| THD of the held samples at typical | at most -62 | -71.963 | dB | tt | -71.963 | -71.963 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4267 | V | ss_cold | 1.4267 | 1.4267 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | -0.573 | V | ss_cold sample 6 | -0.573 | 1.4306 | missed, core and shifter extracted |
-| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8648 |  | ff_hot | 0.8648 | 0.8807 | met, core and shifter extracted |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.136 | dB | ff_hot | -84.574 | -82.136 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -84.574 | dB | tt | -84.574 | -84.574 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4432 | V | ss_cold | 1.4432 | 1.4432 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4429 | V | ss_cold sample 7 | 1.4429 | 1.4437 | met, core and shifter extracted |
+| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8746 |  | ff_hot | 0.8746 | 0.8961 | met, core and shifter extracted |
 | Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.232 | V | ff_hot | 5.232 | 5.232 | met, core and shifter extracted |
-| Largest forward bias of any junction | at most 0.3 | 0.882 | V | ff_hot | 0.882 | 0.882 | missed, core and shifter extracted |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 8.6874 | nA | ff_hot | 8.6874 | 8.6874 | met, core and shifter extracted |
-| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.33 | mV | ss_cold | 0.33 | 0.33 | met, core and shifter extracted |
-| Average supply current at 1 MS/s | at most 20 | 9.4802 | uA | tt | 9.4802 | 9.4802 | met, core and shifter extracted |
-| Pump output while the level shifter switches | at least 4.2 | 4.0515 | V | ss_cold | 4.0515 | 4.0515 | missed, core and shifter extracted |
-| Pump start-up, from the first clock edge | at most 20 | 14.376 | us | ss_cold | 9.2916 | 14.376 | met, core and shifter extracted |
-| Model THD of the test signal | at most -62 |  | dB |  |  |  | not measured |
-| Model SNDR at 476.5625 kHz, long record | at least 62 |  | dB |  |  |  | not measured (stretch) |
-| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.84 | dB | ff_hot | -55.84 | -55.84 | missed, core and shifter extracted (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 2.6052 | V | ss_cold | 0.0043857 | 2.6052 | missed, core and shifter extracted |
-| Highest pump output | at most 5.45 | 5.1176 | V | ff_hot | 5.1176 | 5.1176 | met, core and shifter extracted |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.7735 | uA | ff_hot | 2.7735 | 2.7735 | met, core and shifter extracted |
-| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.367 | V | ff_hot | 0.367 | 0.367 | missed, core and shifter extracted |
-| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 58.438 | mV | ff_hot | 55.102 | 58.438 | met, core and shifter extracted |
-| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.4209 | pC | ff_hot | 0.32034 | 0.4209 | missed, core and shifter extracted |
-| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 102.51 | ns | ss_cold | 28.85 | 102.51 | missed, core and shifter extracted |
-| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 7.37 | ns | ss_cold | 7.37 | 34.95 | met, core and shifter extracted |
-| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.99 | ns | ss_cold | 6.99 | 34.27 | met, core and shifter extracted |
-| Rise of BGND after the switch gate has fallen | at least 5 | -4.48 | ns | ss_cold | -4.48 | 27.73 | missed, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.326 | V | ff_hot | 5.326 | 5.326 | met, core and shifter extracted |
+| Largest forward bias of any junction | at most 0.3 | 0.49 | V | ff_hot | 0.49 | 0.49 | missed, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 18835 | nA | ff_hot | 18835 | 18835 | missed, core and shifter extracted |
+| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.272 | mV | ss_cold | 0.272 | 0.272 | met, core and shifter extracted |
+| Average supply current at 1 MS/s | at most 20 | 10.292 | uA | tt | 10.292 | 10.292 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.2658 | V | ss_cold | 4.2658 | 4.2658 | met, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 13.395 | us | ss_cold | 9.3079 | 13.395 | met, core and shifter extracted |
+| Model THD of the test signal | at most -62 | -84.291 | dB | tt | -84.291 | -84.291 | met, core and shifter extracted |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.654 | dB | tt | 81.654 | 81.654 | met, core and shifter extracted (stretch) |
+| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.258 | dB | ff_hot | -55.258 | -55.258 | missed, core and shifter extracted (stretch) |
+| Highest switch gate voltage while holding | at most 0.2 | 0.000264 | V | ff_hot | 0.00021881 | 0.000264 | met, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.2692 | V | ff_hot | 5.2692 | 5.2692 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.5598 | uA | ff_hot | 2.5598 | 2.5598 | met, core and shifter extracted |
+| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.297 | V | ff_hot | 0.297 | 0.297 | met, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 81.036 | mV | ff_hot | 76.053 | 81.036 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.3572 | pC | ff_hot | 0.28481 | 0.3572 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.2 | ns | ss_cold | 23.67 | 86.2 | met, core and shifter extracted |
+| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.08 | ns | ff_hot | 31.08 | 52.58 | met, core and shifter extracted |
+| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.9 | ns | ss_cold | 6.9 | 20.5 | met, core and shifter extracted |
+| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.71 | met, core and shifter extracted |
+| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -80.997 | dB | ff_hot | -84.291 | -80.997 | met, core and shifter extracted |
+
+The datasheet (doc/datasheet.rst) gives these figures per corner for an integrator, and doc/crossings.rst gives the crossings of the ranges.
 
 ## Blocks and ports
 
@@ -51,9 +52,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/sampler.
 | Block | Ports | Devices |
 |---|---|---|
 | clkgen | CLK TRK TRKB HLD HLDB BGND PCK PCKB VDD VSS | 1.8 V MOS, kit poly resistors and MIM |
-| pump | PCK PCKB VTAP VPUMP BOOT VDD VSS | g5v0d10v5, cap_mim_m3_1 |
+| pump | PCK PCKB VTAP VPUMP BOOT VDD VSS | g5v0d10v5, cap_mim_m3_1; BOOT, its stage 1 flying node, is no longer used outside it |
 | shifter | TRK TRKB LSO LSOB VTAP VPUMP VDD VSS | g5v0d10v5 |
-| core | VIN VOUT TRK HLDB BGND LSO LSOB BOOT VDD VSS | g5v0d10v5, cap_mim_m3_1 |
+| core | VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS | g5v0d10v5, cap_mim_m3_1 |
 | hold | VOUT VSS | cap_mim_m3_1, 2 pF |
 
 The top level `sampler` has the ports below. CLK high is track (250 ns of each 1 us at 1 MS/s). The clock generator's HLD output is not used by the core, which takes its hold timing from HLDB.
@@ -73,7 +74,8 @@ The top level `sampler` has the ports below. CLK high is track (250 ns of each 1
 | `make sim` | runs the THD testbench at tt and prints its figures |
 | `make layout` | draws the core and the level shifter into build/layout/ |
 | `make test` | runs the unit tests of the measurement scripts, draws the layouts, then `signoff run` on every configuration in `signoff/` (what CI runs) |
-| `make crossings` | runs the clock generator, pump, vgs, settle and stress benches at the crossing corners of `benches/crossings.toml`, outside CI |
+| `make crossings` | runs the clock generator, pump, vgs, settle and stress benches at the crossing corners of `benches/crossings.toml`, outside CI; `scripts/crossings_table.py` turns the runs into doc/crossings.rst |
+| `make plots` | draws the datasheet's plots into doc/plots/ from a sign-off run's folder (`RUN=`, default build/signoff/sampler) and the two layouts (KLayout's Python, `$PYTHON_EXE`) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`, the list of open items that CI prints. `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
@@ -94,13 +96,14 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | shifter_output | full-scale steps in hold and at track starts, VPUMP through an ammeter | lso_over_vpump_mv, q_track_pc, q_hold_pc, the TRK to LSO delays |
 | clkgen | input at 3.5 V, phases read after 20 us | gap_hold_ns, gap_track_ns, bgnd_wait_ns, gate_delay_ns |
 | falling | full-scale falls in mid-track of 1 ns, 10 ns, 100 ns and 1 us, read by `junction_windows.py` | fall_*_forward_v (run outside CI, as no row uses it) |
+| model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
 All transients use gear integration at reltol 1e-4. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (THD at tt moved by 0.3 dB between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
-A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.442 V, and 10 ns and 1 ns falls by 0.537 and 0.547 V, while a 1 us fall gives 0.259 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 24641d2, extracted core and shifter, outside CI). With the clock stopped in hold the input draws at most 8.7 nA at 3.5 V over 40 ms (leak testbench at ff_hot in the CI run named under Results, extracted core and shifter).
+A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.556 V, while a 1 us fall gives 0.191 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 1a41425 with the revised core's nodes saved, extracted core and shifter, outside CI). With the clock stopped in hold, the revised core draws up to 18.8 uA from a 3.5 V input at ff_hot over 40 ms (leak testbench in the CI run named under Results), which misses the 50 nA limit and is open.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not built yet: the error and noise model with its rows and planted fault, the datasheet, the crossings table (the corners and `make crossings` exist, but the target has not been run), and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the pump's stage 2 start-up junction, the stopped-clock input current, the shifter's charge per edge, the two planted circuit faults that cannot yet be shown caught, the failures at the crossings, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
