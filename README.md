@@ -11,7 +11,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24, with an empty HOME (45 minutes, while `make crossings` shared the machine). The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. That run ended in SIGNOFF FAIL, because the stopped-clock input current and the planted p-well fault had not yet been listed in `signoff/pending`; commit 3d65434 lists them and changes no circuit. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's staircase run, repeated at reltol 1e-5, moved its THD by 0.22 dB (see doc/failures.rst); the transistor THD and settling figures of this revision were not rerun at 1e-5.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24, with an empty HOME (45 minutes, while `make crossings` shared the machine). The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. That run ended in SIGNOFF FAIL, because the stopped-clock input current and the planted p-well fault had not yet been listed in `signoff/pending`; commit 3d65434 lists them and changes no circuit, and its own clean-clone CI run (empty HOME, 23 minutes) gave the same figures and ended in SIGNOFF OPEN, with .ci/run passing. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's staircase run, repeated at reltol 1e-5, moved its THD by 0.22 dB (see doc/failures.rst); the transistor THD and settling figures of this revision were not rerun at 1e-5.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
