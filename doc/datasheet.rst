@@ -236,7 +236,7 @@ The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body
 Special cases
 -------------
 
-**Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.556 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, and by 0.191 V in 1 us (falling testbench, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
+**Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.556 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, and by 0.191 V in 1 us (falling testbench on commit 1a41425 with the revised core's nodes saved, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
 **Clock stopped.** With CLK held low the pump's output decays, but the bottom-plate reset has ended early in hold, so no path from VIN to ground opens. On the previous revision of the core the input drew at most 8.7 nA at 3.5 V over 40 ms at ff_hot. The current revision draws up to 18.8 uA in the same test (leak testbench, CI run above), so you must not stop the clock for milliseconds with this revision until that is mended; it stands in signoff/pending.
 

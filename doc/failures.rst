@@ -235,3 +235,8 @@ Model's static run at a tighter tolerance
 -----------------------------------------
 
 The model's staircase run at tt (69 levels from 0.1 to 3.5 V, whole circuit, extracted core and shifter) was repeated once outside CI at reltol 1e-5. The held error moved by 0.007 mV on average and by 0.085 mV at the worst level, and the THD that the static error alone predicts moved from -84.30 dB to -84.52 dB. The THD figure is therefore converged by the project's 1 dB test, while single levels can move by slightly more than 0.05 mV, so the model's error curve is fitted with a ninth-order polynomial rather than read level by level.
+
+Input loaded again with the clock stopped
+-----------------------------------------
+
+The revised core draws up to 18.8 uA from a 3.5 V input at ff_hot in the leak testbench with the clock stopped for 40 ms, against 8.7 nA on the previous core (clean-clone CI runs of commits 1a41425 and 3d65434, extracted core and shifter). Since the previous core, the CB reset has been held through hold while EN is low, and the precharge and a second body ground have been gated by LSO. One of these most likely reopens a path from VIN to ground as VPUMP decays, but the waveforms were not read and the cause is not found. No fix was tried, and input_leakage stands in signoff/pending.
