@@ -24,20 +24,29 @@ xbg2_n BGH BGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as
 * Before the shifter resolves, LSOB sits at VPUMP and holds RST low against the buffer, so no
 * reset pulls CB down while C3 still holds the wrong-way charge of the operating point. In
 * operation LSOB falls before HLDB and rises after it, so the two never fight.
-xbr_p RST HLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* When a stopped clock lets VPUMP decay until the latch lets go, LSOB rises slowly while the
+* lift PMOS already joins CB to VIN, so RST must fall at a lower LSOB than the one at which
+* LSOB pulls EN low and re-arms the reset.
+xbr_p RST HLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so LSOB takes RST low before it can pull EN low
 xbr_n RST HLDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbr_nb RST LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wins against the buffer while VPUMP is low
+xbr_nb RST LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wins against the buffer from about 0.8 V of LSOB
 
 * Sense a reset CB in hold
-* EN follows CB through hold and floats through track, so it holds what CB was at the end of hold.
+* EN follows CB while the reset runs and floats through track, so it holds what CB was when the
+* reset ended. Once DLY has ended the reset, CB can no longer pull EN down: with the clock stopped
+* and VPUMP decayed, the lift PMOS takes CB up to VIN, and a reset armed again would conduct from
+* VIN to VSS.
 * LSOB holds it low until the shifter resolves, and it stays low until VPUMP can turn the lift PMOS off
 * and the reset has charged C3 the right way up, because a kick with C3 short of its charge lifts
 * PG over CT or pulls it below VSS.
 xen_p EN BGN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to CB at about one threshold and to LSOB
 xen_a EN BGH ENM VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, kicks ENM least when BGH falls
-xen_b ENM CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharpens the threshold on CB
-xen_c ENM LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcen EN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 $ holds EN against the BGN and BGH edges
+* The CB device sits at the bottom, so with the lift on and CB at VIN its channel stays at VSS,
+* and the dump of ENM when EN falls kicks DLY rather than CB and the input.
+xen_d ENM DLY ENS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as the sense device, so the threshold barely moves
+xen_b ENS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharpens the threshold on CB
+xen_c ENM LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats the EN pull-up only once LSOB has taken RST low
+xcen EN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ holds EN against the BGN and BGH edges, and slows its fall when a decayed latch re-arms it
 xeb_p ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xeb_n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -83,11 +92,13 @@ xlift_n CB LSOB VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0
 
 * Time the CB reset
 * DLY falls slowly from the start of hold and ends the reset, so no path from CB to VSS
-* is left when a stopped clock lets VPUMP decay and the lift PMOS turn on.
+* is left when a stopped clock lets VPUMP decay and the lift PMOS turn on. It is raised in
+* track, not by a low RST: when the decayed latch lets go, LSOB takes RST down slowly, and a
+* DLY raised on the way would re-arm the reset while RST still holds it on.
 * DLY is held up while EN is low, so at start-up the reset lasts the whole hold and holds CB
 * down while the precharge, still weak on a low VPUMP, charges C3.
-xdl_p DLY RST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdl_x DLY EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdl_p DLY BGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl_x DLY EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, still four times the DLY pull-down
 xdl_n DLY RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longest bin, sets the reset length
 xcdl DLY VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 $ DLY at 1 V near 450 ns into hold at ff_hot
 

@@ -240,3 +240,11 @@ Input loaded again with the clock stopped
 -----------------------------------------
 
 The revised core draws up to 18.8 uA from a 3.5 V input at ff_hot in the leak testbench with the clock stopped for 40 ms, against 8.7 nA on the previous core (clean-clone CI runs of commits 1a41425 and 3d65434, extracted core and shifter). Since the previous core, the CB reset has been held through hold while EN is low, and the precharge and a second body ground have been gated by LSO. One of these most likely reopens a path from VIN to ground as VPUMP decays, but the waveforms were not read and the cause is not found. No fix was tried, and input_leakage stands in signoff/pending.
+
+The waveforms of that run were read, at reltol 1e-4 and once at 1e-5 (leak testbench at ff_hot, extracted core and shifter, outside CI). Two paths were found, and three fixes were needed.
+
+- EN followed CB through the whole hold. Once VPUMP, and LSO with it, had decayed below VIN by a threshold near 15 ms, the lift PMOS took CB up to VIN, CB pulled EN low, EN held DLY up, and the reset conducted from VIN through the lift to VSS. CB can now pull EN low only while DLY is high, so only while the reset runs, through an NMOS gated by DLY in the sense stack. With it the figure fell to 5.2 uA.
+- Near 18.3 ms the decayed latch let go and LSOB rose slowly. RST fell through the middle of its range, DLY's pull-up (gated by RST) raised DLY, and EN and the reset were armed again while RST still held the reset on (2.44 uA at 1e-5, so not integration error). DLY is now raised in track by BGH, and RST's buffer was made weak against its LSOB pull-down (0.42 by 1 um against 2 um), so RST is low before the LSOB path pulls EN low (0.42 by 1 um). This left 510 nA.
+- The rest was displacement current. When EN fell, the charge of the sense stack's middle node and the edges of EN, ENB and DLY coupled into CB through about 1.6 fF of wiring, and the lift passed it to the input, 95 nA for about 20 ns once the CB device was moved to the bottom of the stack. EN's MIM was doubled in side (8 by 8 um) and DLY's pull-up by EN lengthened to 2 um, which slow EN's fall.
+
+The peak input current with the clock stopped is now 17.0 nA (leak testbench at ff_hot, extracted core and shifter, reltol 1e-4).

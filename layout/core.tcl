@@ -4,7 +4,7 @@ source layout/draw.tcl
 
 # Channel trunks
 set level 2.5
-foreach net {VSS TRK HLDB BGND BGN BGH DIS RST DLY EN ENM ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
+foreach net {VSS TRK HLDB BGND BGN BGH DIS RST DLY EN ENM ENS ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
              VIN VOUT BODY GN GM G PGS PG CB CT VDD} {
     trunk $net $level
     set level [expr {$level + $draw::pitch}]
@@ -43,9 +43,10 @@ device xbt_n    n -77   0.84 0.5  1 TRKH DIS  VSS VSS
 device xbt_nb   n -73.5 0.84 0.5  1 TRKH ENB  VSS VSS
 device xeb_n    n -70   0.42 0.5  1 ENB  EN   VSS VSS
 device xen_a    n -66.5 0.42 0.5  1 EN   BGH  ENM VSS
-device xen_b    n -63   2    0.5  1 ENM  CB   VSS VSS
-device xen_c    n -59.5 0.42 0.5  1 ENM  LSOB VSS VSS
-device xbr_nb   n -52.5 1    0.5  1 RST  LSOB VSS VSS
+device xen_b    n -63   2    0.5  1 ENS  CB   VSS VSS
+device xen_c    n -58.75 0.42 1   1 ENM  LSOB VSS VSS
+device xen_d    n -53   2    0.5  1 ENM  DLY  ENS VSS
+device xbr_nb   n -49.25 2    0.5  1 RST  LSOB VSS VSS
 device xbg2_n   n -45.5 0.42 0.5  1 BGH  BGN  VSS VSS
 device xton_nb  n -42   1.5  0.5  1 TON  LSOB TONM VSS
 device xton_na  n -38.5 1.5  0.5  1 TONM TRKH VSS VSS
@@ -82,7 +83,7 @@ hook BODY {*}[dict get $well top]
 # Input buffers of the 1.8 V phases, PMOS on VDD
 # Each stands right above its NMOS, which keeps the input trunks short and lightly loaded.
 device xbd_p    p -112   0.84 0.5 1 DIS  TRK  VDD  VDD
-device xbr_p    p -108.5 0.84 0.5 1 RST  HLDB VDD  VDD
+device xbr_p    p -108.5 0.42 1   1 RST  HLDB VDD  VDD
 device xbg1_p   p -105   0.84 0.5 1 BGN  BGND VDD  VDD
 join_wells -113.2 [expr {$channel_top + 0.61}] -103.8 [expr {$channel_top + 5.3}]
 
@@ -93,9 +94,9 @@ device xeb_p    p -68.25 0.84 0.5 1 ENB  EN   VDD  VDD
 device xbg2_p   p -54.25 0.84 0.5 1 BGH  BGN  VDD  VDD
 device xton_pa  p -50.75 4.5  0.5 1 TON  TRKH VDD  VDD
 device xton_pb  p -47.25 1.5  0.5 1 TON  LSOB VDD  VDD
-device xdl_p    p -43.75 0.84 0.5 1 DLY  RST  VDD  VDD
+device xdl_p    p -43.75 0.84 0.5 1 DLY  BGH  VDD  VDD
 device xen_p    p -36.6  0.42 2   1 EN   BGN  VDD  VDD
-device xdl_x    p -61.25 0.42 0.5 1 DLY  EN   VDD  VDD
+device xdl_x    p -61.25 0.42 2   1 DLY  EN   VDD  VDD
 device xt2_p    p -82.25 0.84 0.5 1 TON2 LSOB VDD  VDD
 device xt2i_p   p -85.75 0.84 0.5 1 TON2B TON2 VDD VDD
 device xt2_k    p -89.25 0.84 0.5 1 TON2 TON2B VDD VDD
@@ -127,12 +128,12 @@ capacitor xccb 20   11   CB  VSS
 capacitor xcdl -5   15.5 DLY VSS
 capacitor xcbm -20   4   CBM VSS
 capacitor xcbn -28   4   CBN VSS
-capacitor xcen -36   4   EN  VSS
-capacitor xcgn -44   3   GN  VSS
-capacitor xct2b -51  2   TON2B VSS
-capacitor xct2m -57  2   T2M VSS
-capacitor xcton -65  6   TON VSS
-capacitor xcthp -73  2   TRKHP VSS
+capacitor xcen -38   8   EN  VSS
+capacitor xcgn -48   3   GN  VSS
+capacitor xct2b -55  2   TON2B VSS
+capacitor xct2m -61  2   T2M VSS
+capacitor xcton -69  6   TON VSS
+capacitor xcthp -77  2   TRKHP VSS
 
 # Label the ports
 foreach net {VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS} {
