@@ -28,7 +28,7 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 + v(xdut.xcore.ton) v(xdut.xcore.tonm) v(xdut.xcore.ct) v(xdut.xcore.cb) v(xdut.xcore.cbm)
 + v(xdut.xcore.pg) v(xdut.xcore.g) v(xdut.xcore.gm) v(xdut.xcore.body) v(xdut.xcore.dly) v(xdut.xcore.cbn)
 + v(xdut.xcore.en) v(xdut.xcore.enm) v(xdut.xcore.enb) v(xdut.xcore.trkhp) v(xdut.xcore.ton2) v(xdut.xcore.ton2b)
-+ v(xdut.xcore.t2m) v(xdut.xcore.gn) v(xdut.xcore.pgs)
++ v(xdut.xcore.t2m) v(xdut.xcore.gn) v(xdut.xcore.pgs) v(xdut.xcore.ens)
 .tran 0.1n 25.4u 0 0.5n
 
 .control

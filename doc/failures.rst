@@ -87,6 +87,8 @@ THD read from unconverged transients
 
 The first cut's THD figures came from decks at ngspice's default reltol of 1e-3. The same thd deck at tt, run outside CI from the first cut's netlist with reltol 1e-3 through the 20 us start-up and a tighter reltol after it (the pump's start-up stalled a tight run from time zero), gave -66.7 dB at 1e-3, -78.3 dB at 1e-4 and -78.6 dB at 1e-5 (schematic). Between 1e-4 and 1e-5 the held samples moved by 0.23 mV at most and 0.11 mV on average, and the aperture delay read from the samples moved by less than 0.1 ns. The cause is the default tolerance, which leaves millivolts of error in a held sample. The settle testbench at ss_cold, on the revised core's schematic with the same loose start-up, gave 0.062 mV at 1e-3, 1e-4 and 1e-5. The fix is a tolerance in the sign-off configuration's spice options, chosen by a run at ten times tighter, and every choice made against the old figures is revisited.
 
+The check was repeated on commit 340fca1 (extracted core and shifter, runs outside CI, each from t = 0). The thd testbench at tt gave -83.58 dB at reltol 1e-4 and -84.25 dB at 1e-5, 0.66 dB apart, with an aperture delay of 44.07 and 44.16 ns; the 128 held samples moved by 0.124 mV at most and 0.057 mV rms. The settle testbench at ss_cold gave 0.275 mV at both tolerances. The sign-off tolerance of 1e-4 therefore stands for both figures.
+
 Input loaded with the clock stopped
 -----------------------------------
 
