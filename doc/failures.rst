@@ -173,6 +173,8 @@ Hold-edge charge at ff_hot
 
 With the latch nodes at 4.6 and 4.8 fF the shifter takes 0.256 pC from VPUMP per hold edge at ff_hot, against 0.2 pC (shifter_output testbench, extracted core and shifter, reltol 1e-4). About 1.8 fF of each latch node lies inside the kit's generated devices, since each 5 V gate contact carries about 0.3 fF. The two drawn layouts (5.84 and 4.59 fF on lso_n) extrapolate to about 0.18 pC with no wiring at all, so layout cannot meet the row at ff_hot. The row stays in signoff/pending until the circuit or the pump changes.
 
+With the core's precharge and second body ground on LSO, the charge is 0.357 pC at ff_hot. A 0 V source placed in LSO between the shifter and the core (shifter_output testbench at ff_hot, extracted core and shifter, commit 340fca1, outside CI) shows that 0.215 pC of it goes into the core's LSO load, about 41 fF at 5.2 V: the gates of the lift PMOS, the precharge, the body ground and the CB reset, and 21 fF of wiring, 3.4 fF of which lies beside the LSOB trunk and swings the other way. The shifter's own nodes and crowbar take the other 0.142 pC. The row cannot be met in the shifter alone with this core.
+
 Hold phase raised before the gate fell at ss_cold
 -------------------------------------------------
 
