@@ -37,14 +37,17 @@ signoff: layout
 	done; exit $$status
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
+# Each crossing is its own target, so `make -j N -k crossings` runs N of them at once.
 CROSSINGS := ss_hot_low ff_hot_low ff_cold sf_low sf_high fs_low fs_high ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := clkgen pump vgs settle stress
-crossings:
+CROSSING_BENCHES ?= clkgen pump vgs settle stress
+CROSSING_FLAGS ?=
+CROSSING_JOBS ?= 4
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%:
 	mkdir -p build/crossings
-	set -o pipefail; { status=0; \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner -j 4 || status=1; \
-	  done; exit $$status; } 2>&1 | tee build/crossings/crossings.log
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* \
+	  -j $(CROSSING_JOBS) $(CROSSING_FLAGS) 2>&1 | tee build/crossings/$*.log
 
 # Draw the datasheet's plots from a sign-off run (RUN) and the drawn cells
 RUN ?= build/signoff/sampler

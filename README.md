@@ -74,7 +74,7 @@ The top level `sampler` has the ports below. CLK high is track (250 ns of each 1
 | `make sim` | runs the THD testbench at tt and prints its figures |
 | `make layout` | draws the core and the level shifter into build/layout/ |
 | `make test` | runs the unit tests of the measurement scripts, draws the layouts, then `signoff run` on every configuration in `signoff/` (what CI runs) |
-| `make crossings` | runs the clock generator, pump, vgs, settle and stress benches at the crossing corners of `benches/crossings.toml`, outside CI; `scripts/crossings_table.py` turns the runs into doc/crossings.rst |
+| `make -j N -k crossings` | runs the clock generator, pump, vgs, settle and stress benches at the crossing corners of `benches/crossings.toml`, N crossings at once, outside CI; `CROSSING_BENCHES`, `CROSSING_FLAGS` (for example `--samples 0`) and `CROSSING_JOBS` narrow a run, and `scripts/crossings_table.py` turns the runs into doc/crossings.rst |
 | `make plots` | draws the datasheet's plots into doc/plots/ from a sign-off run's folder (`RUN=`, default build/signoff/sampler) and the two layouts (KLayout's Python, `$PYTHON_EXE`) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`, the list of open items that CI prints. `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
