@@ -25,6 +25,8 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 .save v(xdut.xpump.plate_a) v(xdut.xpump.plate_b) v(xdut.xpump.plate_p) v(xdut.xpump.plate_q)
 .save v(xdut.xpump.plate_gnp) v(xdut.xpump.plate_gnq) v(xdut.xpump.plate_gpp) v(xdut.xpump.plate_gpq)
 .save v(xdut.xpump.nor_p) v(xdut.xpump.nor_q) v(xdut.xpump.nand_p) v(xdut.xpump.nand_q)
+.save v(xdut.xpump.plate_pb) v(xdut.xpump.plate_wp) v(xdut.xpump.plate_wq) v(xdut.xpump.npwp)
+.save v(xdut.xpump.wp) v(xdut.xpump.wq) v(xdut.xpump.kick) v(xdut.xpump.nk) v(xdut.xpump.nor_q0)
 .save v(xdut.xpump.flyb) v(xdut.xpump.nwell1) v(xdut.xpump.hn)
 .save v(xdut.xpump.act) v(xdut.xpump.actb) v(xdut.xpump.run) v(xdut.xpump.ndp) v(xdut.xpump.pdb)
 .save v(xdut.xpump.flyp) v(xdut.xpump.flyq) v(xdut.xpump.nwell2) v(xdut.xpump.pw2)

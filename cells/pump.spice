@@ -75,16 +75,18 @@ cwire_pdb pdb VSS 1f
 XMACP act ck2 ckb2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splits the first edge by about 40 ns at ss_cold and 8 ns at ff_hot
 XMACK VDD run act VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps act once VTAP is up
 XMACN act actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the set device
-XMAIP actb act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAIN actb act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAIP actb act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ actb gates about 60 um of the start-up logic
+XMAIN actb act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCACT act VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 128 fF sets the split
 cwire_act act VSS 2f
 cwire_actb actb VSS 2f
 
 * Gate-drive plates for stage 2
 * Each gate plate takes an early edge from its own chain (ck2, ckb2) and a late
-* edge from the main plate it serves, so a transfer switch opens before its
-* flying node moves and closes only after the node has settled.
+* edge from a main plate, so a transfer switch opens before its flying node
+* moves and closes only after the node has settled. gpq waits for plate_p, so
+* at the split first edge flyq stays high, and keeps flyp's p-well selector
+* on, until flyp has fallen.
 XPNP1 nor_p ck2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPNP2 plate_gnp plate_p nor_p VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNNP1 plate_gnp ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,31 +95,37 @@ XPAP1 plate_gpp ck2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 
 XPAP2 plate_gpp plate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAP1 plate_gpp plate_p nand_p VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNAP2 nand_p ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPNQ1 nor_q ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPNQ0 nor_q0 actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ gnq holds no charge before the first track and need not fall then, so it first rises at the first hold
+XPNQ1 nor_q ckb2 nor_q0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPNQ2 plate_gnq plate_q nor_q VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNNQ1 plate_gnq ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, so hn's clamp holds gnq on VTAP on a restart
 XNNQ2 plate_gnq plate_q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNNQ3 plate_gnq actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPAQ1 plate_gpq ckb2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPAQ2 plate_gpq plate_q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNAQ1 plate_gpq plate_q nand_q VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAQ2 plate_gpq plate_pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAQ1 plate_gpq plate_pb nand_q VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ waits for flyp's fall, also at the split first edge
 XNAQ2 nand_q ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPB plate_pb plate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPB plate_pb plate_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPB plate_pb VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ holds plate_pb under VDD when plate_gpq rises through the NAND's gates
 cwire_nor_p nor_p VSS 1f
 cwire_nor_q nor_q VSS 1f
+cwire_nor_q0 nor_q0 VSS 1f
 cwire_nand_p nand_p VSS 1f
 cwire_nand_q nand_q VSS 1f
+cwire_plate_pb plate_pb VSS 1f
 
 * Stage 1 doubler
-* Transfer devices are small to limit reversion at the edges; they still
-* settle in a few ns against 250 ns phases. The NMOS sit in the substrate,
-* where no well can be left above them.
+* Transfer devices are kept small to limit reversion at the edges. The NMOS
+* sit in the substrate, where no well can be left above them.
 XC1A BOOT plate_a sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 $ 3.2 pF, for VTAP's drop under the drawn shifter's load and the start-up time
 XC1B flyb plate_b sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
 cwire_plate_a plate_a VSS 64f
 cwire_plate_b plate_b VSS 64f
-XMN1A VDD flyb BOOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on VSS, still 0.35 V overdrive at ss_cold
-XMN1B VDD BOOT flyb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1A VTAP flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1B VTAP BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1A VDD flyb BOOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body on VSS, so near threshold at fs and ss 1.62 V -40 C, where 2 um settled VTAP only after 18 us
+XMN1B VDD BOOT flyb VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1A VTAP flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 um stalled at sf 1.62 V -40 C, where the PMOS threshold nears VDD
+XMP1B VTAP BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cwire_boot BOOT VSS 5f
 cwire_flyb flyb VSS 5f
 
@@ -152,11 +160,11 @@ cwire_vtap VTAP VSS 5f
 
 * Stage 2 ratio pump
 * C2 drives the flying node and CF holds it, so the node swings
-* k = C2 / (C2 + CF + parasitics), about 0.85, of VDD.
+* k = C2 / (C2 + CF + parasitics), about 0.92, of VDD.
 XC2P flyp plate_p sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
 XC2Q flyq plate_q sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 MF=1
-XCFP flyp VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 $ 0.29 pF sets k for 4.25 V at ss_cold under the drawn shifter
-XCFQ flyq VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCFP flyp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 0.13 pF sets k near 0.92, for 4.2 V at ff 1.62 V 85 C with 5.45 V at 1.98 V still in reach
+XCFQ flyq VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
 cwire_plate_p plate_p VSS 38f
 cwire_plate_q plate_q VSS 38f
 XMN2P VTAP gnp flyp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -166,28 +174,53 @@ XMP2Q VPUMP gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45
 cwire_flyp flyp VSS 5f
 cwire_flyq flyq VSS 5f
 
-* Hold the stage 2 n-well on the highest node
-* The selectors gated by the other flying node follow a rising flying node
-* at start-up, before its output gate has fallen. A tie to VPUMP let the
-* well fall back between edges.
-XMW2P nwell2 gpp flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW2Q nwell2 gpq flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX2P nwell2 flyq flyp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMX2Q nwell2 flyp flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold the stage 2 n-well over VTAP by 0.95 VDD
+* wp and wq sit on VTAP and rise by 0.95 VDD in turn, one gate ahead of the
+* flying nodes, so the well is over every node in it, whatever VPUMP has
+* reached. Well selectors on the flying nodes or on gpp conducted both ways
+* and dragged the well under a rising node while VPUMP lagged VTAP. No device
+* sees the well's 5.6 V at ff_hot across two terminals, since the lowest
+* terminal in the well, gpp, is VPUMP less 0.92 VDD.
+XPWP1 plate_wp ckb2 npwp VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice XPWQ, as two are in series
+XPWP2 npwp actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wp holds no charge before the first track, so it rises only from the first hold on
+XNWP1 plate_wp ckb2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNWP2 plate_wp actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPWQ plate_wq ck2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNWQ plate_wq ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCWP wp plate_wp sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 $ 510 fF against the kick capacitor and the well, so the well follows VTAP through start-up
+XCWQ wq plate_wq sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+cwire_plate_wp plate_wp VSS 10f
+cwire_plate_wq plate_wq VSS 10f
+cwire_npwp npwp VSS 1f
+XMRWP VTAP wq wp pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage, so the well outlasts VPUMP in a stopped clock
+XMRWQ VTAP wp wq pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSWP nwell2 wq wp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSWQ nwell2 wp wq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_wp wp VSS 3f
+cwire_wq wq VSS 3f
 cwire_nwell2 nwell2 VSS 20f
 
+* Kick the well up at the first edge
+* At the first edge wp still sits on VDD, so wq's selector conducts only a
+* threshold into wq's rise. kick rises with the first fall of PCK and stays
+* high from then on, so it lifts the well once, ahead of wq, flyq and gpp.
+XPK1 kick ckb1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ three times wq's driver, so the well leads wq; from PCK's slow edge it lifted the well after wq
+XPK2 kick actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds kick on VDD against the well's steps
+XNK1 kick ckb1b nk VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds kick on VSS while ckb1b's fall couples in through XPK1
+XNK2 nk actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCK nwell2 kick sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 390 fF against 70 fF lifts the well by 0.85 VDD
+cwire_kick kick VSS 8f
+cwire_nk nk VSS 1f
+
 * Hold the stage 2 p-well under its lowest node
-* The cross-coupled selectors keep the well on the lower flying node, and those
-* gated by VTAP catch a node that falls a threshold under VTAP. A diode from
-* VTAP that charged the well is gone, as it held the well on its nodes at the
-* operating point. The kit's pw2dn diode stalled ngspice here, so the well's
-* junction to its deep n-well, which is on VTAP, is a wire load.
-XMS2P flyp VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follows a 1 ns plate edge within 0.3 V
-XMS2Q flyq VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2P flyp flyq pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows the first edge, when VTAP is still low
-XMC2Q flyq flyp pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2G gnp VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate nodes carry 170 fF only
-XMS2H gnq VTAP pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cross-coupled selectors keep the well on the lower flying node. Selectors
+* gated by VTAP only caught a node a threshold under VTAP, and once the well was
+* that low they pulled the gate nodes down to it, so they are gone. A diode from
+* VTAP that charged the well held it on its nodes at the operating point. The
+* kit's pw2dn diode stalled ngspice here, so the well's junction to its deep
+* n-well, which is on VTAP, is a wire load.
+XMC2P flyp flyq pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 um let pw2 trail a falling node by 0.3 V early in start-up; wider drags pw2 over VTAP with the rising node
+XMC2Q flyq flyp pw2 pw2 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cwire_pw2 pw2 VTAP 12f
 XDDN2 VSS VTAP sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=50
 
@@ -222,18 +255,19 @@ cwire_gpp gpp VSS 3f
 cwire_gpq gpq VSS 3f
 
 * Release gpp with an early edge
-* gpp sits low through hold, so after an idle spell it holds no charge and
-* its first rise overshoots VPUMP. hp falls with ck2, one gate ahead of the
-* rise, and ties the n-well to gpp until gpp has settled on VPUMP.
+* gpp sits low through hold and keeps its level while VPUMP decays in a
+* stopped clock, so its first rise overshoots VPUMP. hp falls with ck2, one
+* gate ahead of the rise, and turns on gpp's restore until gpp has settled.
 XCHP hp ck2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 130 fF against about 8 fF of gate
 XMHP VPUMP gpp hp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it loses the race at the falling edge
-XMW2G nwell2 hp gpp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the well on gpp's first rise
 XCHV hp VPUMP sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ hp follows part of VPUMP's droop in track, so it lands under the well in hold
 cwire_hp hp VSS 2f
 
 * Output reservoir
 * 4 pF holds the drawn shifter's hold-edge draw, which lands while both stage 2
-* switches are open, near 0.1 V.
+* switches are open, near 0.1 V. 6 pF left VPUMP near VTAP for a microsecond
+* after the first edge, while the shifter still loads it below 2.8 V, and the
+* stage 2 p-well then trailed a falling node by 0.39 V at ff_hot.
 XCRES VPUMP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 cwire_vpump VPUMP VSS 5f
 
