@@ -231,14 +231,14 @@ At tt the model gives -84.29 dB against the transistors' -84.57 dB, 0.28 dB apar
 .. image:: plots/held_error.png
    :width: 500
 
-The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body tie taken to VSS in the schematic and the layout) moved the model's THD at tt to -55.1 dB on the core before its last revision (model run outside CI); in CI it must fail model_thd_tt.
+The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body tie taken to VSS in the schematic and the layout) moves the model's THD at tt to -73.05 dB (clean-clone CI run of commit 1a41425), and the transistors give -72.2 dB with the same patch (thd testbench at tt on commit 3c3fe76, extracted core and shifter, outside CI). The model follows the faulty circuit to 0.85 dB, but both stay inside the -62 dB limit, because the switch's gate drive and width keep its on-resistance between 157 and 644 ohm even with its p-well grounded. The fault is therefore not caught by model_thd_tt, and it stands in signoff/pending.
 
 Special cases
 -------------
 
-**Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.556 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, and by 0.191 V in 1 us (falling testbench on commit 1a41425 with the revised core's nodes saved, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
+**Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.557 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, while with a 1 us fall no core junction passes 0.192 V (falling testbench on commit 62feba5, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
-**Clock stopped.** With CLK held low the pump's output decays, but the bottom-plate reset has ended early in hold, so no path from VIN to ground opens. On the previous revision of the core the input drew at most 8.7 nA at 3.5 V over 40 ms at ff_hot. The current revision draws up to 18.8 uA in the same test (leak testbench, CI run above), so you must not stop the clock for milliseconds with this revision until that is mended; it stands in signoff/pending.
+**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.759 V at ff_hot (restart testbench, outside CI), so you should not restart the clock after a stop of tens of milliseconds with this revision.
 
 **Start-up.** VPUMP settles within 13.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.56 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot).
 

@@ -47,6 +47,8 @@ At the first clock edges the pump's flying nodes fell below their VDD or VTAP p-
 
 Correction: the third round fixed stage 1 and the restart, but not stage 2 at start-up (see the notes from "Stage 1 idles below VDD" on). The pump_startup testbench (extracted core and shifter, schematic pump, reltol 1e-4) now gives the pump's worst junction at start-up as 0.451 V at ff_hot, ff -40 C and tt and 0.542 V at ss_cold, all in stage 2, and on restart 0.293, 0.278, 0.254 and 0.196 V.
 
+Correction: the fourth round holds the stage 2 n-well on its own pair (see "Stage 2 n-well dragged under a rising node"). The pump's worst junction at start-up is now 0.277 V at ff_hot (stage 1), 0.239 V at tt, 0.306 V at ss_cold and 0.329 V at ff -40 C, and on restart 0.226, 0.126, 0.154 and 0.143 V (pump_startup testbench, extracted core and shifter, schematic pump, reltol 1e-4). The two cold figures still miss, see "Stage 2 n-well at the operating point" and "Stage 2 p-well while VPUMP stalls".
+
 Wells that follow their nodes
 -----------------------------
 
@@ -143,10 +145,54 @@ Stage 2 crossings during start-up
 
 This is not fixed. During start-up VPUMP lags VTAP, so before each edge the high flying node (near VPUMP) sits at or under the low one (near VTAP), and every crossing starts with no separation between the two. The cross-coupled selectors then stay off while the rising node passes nwell2 or the falling node passes pw2, as at the first edge of stage 1. flyq rose 0.451 V over nwell2 at 2.03 us at ff_hot (pump_startup and stress testbenches), and at the split first edge flyp fell 0.45 V under pw2 at tt and ff -40 C and 0.542 V at ss_cold, because flyq has shared its charge with VPUMP before flyp falls. A fix needs wells that do not take their drive from the other flying node, for example a p-well held a threshold under VTAP by a real bias, with the selectors gated by VTAP, and an n-well held over VPUMP in the same way.
 
+Correction: the n-well half is fixed by the pair of the next note, and the split first edge by letting gpq fall only after plate_p has fallen, so flyq stays high and keeps flyp's selector on until flyp is down. The p-well still takes its drive from the other flying node, and the attempts to give it a bias are in "Selectors on a bias over VTAP".
+
 hp lands above the stage 2 n-well
 ---------------------------------
 
 hp is restored to VPUMP in hold and floats in track, while VPUMP droops at the shifter's track-edge draw. At each hold entry hp returned 0.30 to 0.34 V over nwell2 at ff_hot (design decks). The larger reservoir and an 18 fF MIM from hp to VPUMP, through which hp follows part of the droop, give 0.293 V on restart at ff_hot (pump_startup testbench).
+
+Correction: with the n-well on its own pair hp lands well under it, and the pump's worst junction on restart at ff_hot is 0.226 V, gnq under the p-well (pump_startup testbench, fourth round).
+
+Stage 2 n-well dragged under a rising node
+------------------------------------------
+
+The selectors that tied the stage 2 n-well to gpp (XMW2G, gated by hp) and to a flying node while its output switch was on (XMW2P and XMW2Q, gated by gpp and gpq) conduct both ways. Early in start-up gpp sat below VPUMP, so at 2.026 us at ff_hot they pulled the well from 2.65 V down to 2.42 V just as flyq began to rise, and flyq rose 0.49 V over it (pump_startup testbench, ff_hot). In steady state gpp fell before flyp had reached its top and dipped the well by 0.2 V at every hold entry, which put hp 0.30 V over it. The well is now charged by its own pair, wp and wq, two 510 fF capacitors on VTAP that rise by 0.95 VDD in turn one gate ahead of the flying nodes, through cross-coupled PMOS selectors. The well then sits at VTAP plus 0.95 VDD, over every node in it whatever VPUMP has reached, and no selector on a flying node or a gate node is left. A weak tie from VPUMP to the well, meant for a stopped clock, drained the pair, so the pair's restores are long instead and the well outlasts VPUMP in a 3 ms stop. At ff_hot the well reaches 5.6 V, which no device sees across two terminals, since the lowest terminal in it, gpp, is VPUMP less 0.92 VDD.
+
+First edge of the well pair
+---------------------------
+
+At the first edge wp has never been lifted, so wq's selector, gated by wp, conducts only a threshold into wq's rise, and wq rose 0.94 V over the well at ff_hot (pump_startup testbench). kick, a NAND of ckb1b and actb, rises once at the first fall of PCK and stays high, and lifts the well through 390 fF ahead of wq, flyq and gpp. wp and gnq hold no charge before the first track, so their plates are held low until act and they first move at the first hold, since a first fall would take them far under VTAP. A kick taken from PCK itself, or with a 72 fF load, rose after wq and left wq 0.33 and 0.65 V over the well. gnq's first fall had also drawn 0.3 pC from VTAP through hn's clamp, and VTAP's 0.2 V dip left gnq 0.31 V under the p-well at ff_hot.
+
+Stage 1 stalled at sf 1.62 V -40 C
+----------------------------------
+
+At sf the g5v0d10v5 PMOS threshold rises by 0.1 V, to about 1.2 V at -40 C, while the stage 1 PMOS see only the flying node's swing, which sagged under stage 2's start-up draw. Stage 1 delivered a few microamps, VTAP settled at 1.8 V and VPUMP at 2.3 V, where the level shifter still loads it (pump_startup testbench at sf_low). The stage 1 PMOS are now 6 um wide, and the substrate NMOS, near their threshold at fs and ss 1.62 V -40 C, 4 um. VPUMP's trough at sf_low is 4.306 V, settled in 13.4 us (pump testbench through benches/crossings.toml).
+
+Selectors on a bias over VTAP
+-----------------------------
+
+Selectors gated by VTAP catch a falling node only a threshold under VTAP, and once the p-well followed flyq to 0.24 V at ss_cold they connected gnq to it, so gnq fell to 0.65 V and its plate to -0.64 V (pump_startup testbench, ss_cold). They were removed. Three attempts gave the p-well selectors a gate vsel a threshold over VTAP from a diode to VTAP, so that a node is caught as it passes VTAP and the well is lifted no further than VTAP. Fed from the n-well through a 20 um long PMOS, the feed drained the well under VPUMP in a stopped clock (0.35 V at ff_hot), and selectors on hn and the gate nodes drained those by their bias current, leaving hn 0.33 V under the well. Fed from wq in track, vsel reached VTAP plus a threshold only after 20 us at ss_cold. Fed from hn, hn lost its charge and landed 0.37 V under the well. All three were dropped, and the well keeps its 3 um cross-coupled selectors.
+
+Faster rising plates dragged the p-well
+---------------------------------------
+
+A rising flying node that leads the falling one gives the falling node's selector its drive, but its own selector, gated by the still high falling node, drags the p-well up with it. With the stage 2 plate PMOS doubled to 12 um, hn, gnq and wp landed up to 0.41 V under the well at every edge at ff_hot (pump_startup testbench), so the plates were kept at 6 um.
+
+Stage 2 n-well at the operating point
+-------------------------------------
+
+At -40 C every stage 2 well and flying node is left to gmin at the operating point, so each takes the mean of the nodes on its junctions. Five junctions of the n-well sit on VPUMP, which XSUP holds a threshold under VDD, so the well comes out under the flying nodes by 0.252 V at ss_cold and 0.262 V at ff -40 C at t = 0. ckb1b's fall then couples through kick's driver and pulls the well 0.05 V lower just before kick rises, and flyq reads 0.306 V over it at ss_cold (pump_startup testbench). This is not fixed. A tie that is on at the operating point must be gated by a node that is also over the well after start-up, and a follower of the well would put 5.6 V across its pull-down. Removing the VTAP-gated selectors on the flying nodes took the operating point from 0.274 to 0.252 V.
+
+Stage 2 p-well while VPUMP stalls
+---------------------------------
+
+Below about 2.8 V VPUMP still feeds the level shifter's crowbar, and while VPUMP is within a threshold of VTAP the cross-coupled p-well selectors see no separation when a node falls. With a 6 pF reservoir VPUMP stayed near VTAP for a microsecond after the first edge, and flyp fell 0.385 V under the p-well at ff_hot, also in the stress testbench, so the reservoir is back at 4 pF. At ff -40 C VPUMP still stalls near 2.5 V for two microseconds, and at 3.027 us flyp falls 0.329 V under the well (pump_startup testbench through benches/crossings.toml). This is not fixed.
+
+Output for the low supply
+-------------------------
+
+The fourth round raises k to about 0.92 (CF of 8 by 8 um), which lifts VPUMP's trough to 4.229 V at ff 1.62 V 85 C, 4.260 V at fs 1.62 V -40 C, 4.262 V at ss -40 C with R and C low and 4.341 V at ss_cold (pump testbench, extracted core and shifter). Only the first misses the project's 4.25 V target, by 21 mV. VPUMP peaks at 5.362 V at ff_hot (pump testbench) and 5.358 V at ff -40 C in the first 21 us (pump_startup testbench). At ff 1.62 V 85 C a 6 pF reservoir cut the ripple from 0.15 to 0.11 V and gave 4.234 V with k near 0.91, but it stalled the start-up, see the note above.
 
 TRK over VDD at reltol 1e-4
 ---------------------------
@@ -252,3 +298,8 @@ The waveforms of that run were read, at reltol 1e-4 and once at 1e-5 (leak testb
 - The rest was displacement current. When EN fell, the charge of the sense stack's middle node and the edges of EN, ENB and DLY coupled into CB through about 1.6 fF of wiring, and the lift passed it to the input, 95 nA for about 20 ns once the CB device was moved to the bottom of the stack. EN's MIM was doubled in side (8 by 8 um) and DLY's pull-up by EN lengthened to 2 um, which slow EN's fall.
 
 The peak input current with the clock stopped is now 17.0 nA (leak testbench at ff_hot, extracted core and shifter, reltol 1e-4).
+
+Restart after the latch has let go
+----------------------------------
+
+A restart testbench (benches/restart.spice, outside CI) stops the clock for 40 ms with VIN at 3.5 V and then clocks 30 more cycles. At ff_hot with the fourth-round pump, no junction in the sampler passes 0.075 V during the stop, and the input draws at most 17.0 nA. At the first edge of the restart, gpp rises 0.759 V over the stage 2 n-well (xmgpp, 40.021 ms). By then the well has decayed from 5.6 V to 3.76 V through its pair's restores, and gpp, which keeps its level while VPUMP decays, is lifted by its plate from 3.34 V. The sampler tracks again from the third cycle on. This is not fixed. The pump_startup testbench's 3 ms stop does not show it, since the well then still sits over VPUMP.

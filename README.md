@@ -96,14 +96,17 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | shifter_output | full-scale steps in hold and at track starts, VPUMP through an ammeter | lso_over_vpump_mv, q_track_pc, q_hold_pc, the TRK to LSO delays |
 | clkgen | input at 3.5 V, phases read after 20 us | gap_hold_ns, gap_track_ns, bgnd_wait_ns, gate_delay_ns |
 | falling | full-scale falls in mid-track of 1 ns, 10 ns, 100 ns and 1 us, read by `junction_windows.py` | fall_*_forward_v (run outside CI, as no row uses it) |
+| restart | 0 V sampled, input to 3.5 V, CLK held low for 40 ms, then 30 more clocks; every junction read by `junction_windows.py` | iin_stop_na, restart_error_mv, stop_forward_v, restart_forward_v (run outside CI, as no row uses it) |
 | model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
-All transients use gear integration at reltol 1e-4. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (THD at tt moved by 0.3 dB between 1e-4 and 1e-5, see doc/failures.rst).
+All transients use gear integration at reltol 1e-4. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
-A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.556 V, while a 1 us fall gives 0.191 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 1a41425 with the revised core's nodes saved, extracted core and shifter, outside CI). With the clock stopped in hold, the revised core draws up to 18.8 uA from a 3.5 V input at ff_hot over 40 ms (leak testbench in the CI run named under Results), which misses the 50 nA limit and is open.
+A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
+
+You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.759 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the pump's stage 2 start-up junction, the stopped-clock input current, the shifter's charge per edge, the two planted circuit faults that cannot yet be shown caught, the failures at the crossings, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
