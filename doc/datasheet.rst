@@ -65,7 +65,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent.
+The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d7fc70a on 2026-12-25 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent.
 
 .. list-table::
    :header-rows: 1
@@ -79,35 +79,35 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - From
    * - THD of the held samples
      - dB
-     - -82.283
-     - -84.574
-     - -82.136
+     - -82.655
+     - -84.419
+     - -82.827
      - at most -62
      - extracted
    * - THD of the held samples, model
      - dB
-     - -82.74
-     - -84.291
-     - -80.997
+     - -83.012
+     - -83.906
+     - -82.721
      - at most -62
      - model
    * - Gate drive while tracking, least
      - V
-     - 1.4432
+     - 1.4416
      - not run
      - not run
      - at least 1.3
      - extracted
    * - Boost ratio, least
      - -
-     - 0.8961
-     - 0.8857
-     - 0.8746
+     - 0.8957
+     - 0.885
+     - 0.8738
      - at least 0.85
      - extracted
    * - Settling error after a 0 to 3.5 V step
      - mV
-     - 0.272
+     - 0.275
      - not run
      - not run
      - at most 0.85
@@ -115,20 +115,20 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
    * - Supply current at 1 MS/s
      - uA
      - not run
-     - 10.29152
+     - 10.49665
      - not run
      - at most 20
      - extracted
    * - Aperture delay after the CLK fall
      - ns
-     - 86.2
-     - 43.99
-     - 23.67
+     - 86.37
+     - 44.08
+     - 23.73
      - at most 100 (project's own)
      - extracted
    * - VPUMP, least
      - V
-     - 4.26579
+     - 4.333863
      - not run
      - not run
      - at least 4.2
@@ -137,21 +137,21 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - V
      - not run
      - not run
-     - 5.269193
+     - 5.353983
      - at most 5.45
      - extracted
    * - Pump start-up
      - us
-     - 13.39507
-     - 10.33751
-     - 9.30794
+     - 13.40064
+     - 11.30233
+     - 10.28036
      - at most 20
      - extracted
    * - G in hold, highest
      - V
-     - 0.0002188139
-     - 0.000256149
-     - 0.0002639989
+     - 0.000231372
+     - 0.0004207677
+     - 0.0007628524
      - at most 0.2
      - extracted
    * - 1.8 V device stress
@@ -165,34 +165,34 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - V
      - not run
      - not run
-     - 5.326
+     - 5.401
      - at most 5.5
      - extracted
    * - Junction forward bias
      - V
      - not run
      - not run
-     - 0.49
+     - 0.277
      - at most 0.3
      - extracted
    * - Input current, switch off, clock stopped
      - nA
      - not run
      - not run
-     - 18835.45
+     - 17.02146
      - at most 50
      - extracted
    * - Hold feedthrough at 476.5625 kHz
      - dB
      - not run
      - not run
-     - -55.25818933
+     - -55.16471764
      - at most -66 (stretch)
      - extracted
    * - SNDR at 476.5625 kHz, 4096 samples, model
      - dB
      - not run
-     - 81.654
+     - 81.419
      - not run
      - at least 62 (stretch)
      - model
@@ -213,9 +213,9 @@ Timing
 
 The held sample is taken a fixed aperture delay after the CLK fall, while G falls through the switch's threshold. The SAR must start its conversion after that instant. The delay below is fitted to the held samples of the thd testbench (offset, gain and phase of the test sine) in the CI run named above.
 
-At 1.62 V, slow, -40 C the sampling instant trails the CLK fall by 86.2 ns, at tt by 44.0 ns and at 1.98 V, fast, 85 C by 23.7 ns.
+At 1.62 V, slow, -40 C the sampling instant trails the CLK fall by 86.4 ns, at tt by 44.1 ns and at 1.98 V, fast, 85 C by 23.7 ns.
 
-Supply current at 1 MS/s is 10.3 uA at tt (thd testbench, CI run above).
+Supply current at 1 MS/s is 10.5 uA at tt (thd testbench, CI run above).
 
 Model
 -----
@@ -226,12 +226,12 @@ Model
 
 Its parameters come from block runs that it makes at each corner through the sign-off netlist (extracted core and shifter): a staircase of 69 DC levels from 0.1 to 3.5 V gives the static error e(x) after BGND has risen, and the gate and body voltages at the end of each track; a DC run of the switch's own devices at those voltages gives R_on(x); an AC run of the held node gives C_hold; a hold-mode run with a full-scale 476.5625 kHz input gives the feedthrough a. The noise n is kT/C from C_hold, with a fixed seed. A `.noise` run of the track network is printed beside it as an estimate from .noise; the kit's fully-on g5v0d10v5 can make that figure read low.
 
-At tt the model gives -84.29 dB against the transistors' -84.57 dB, 0.28 dB apart, and 81.7 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.4 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -82.74 dB at ss_cold and -81.00 dB at ff_hot, against -82.28 and -82.14 dB on the transistors.
+At tt the model gives -83.91 dB against the transistors' -84.42 dB, 0.51 dB apart, and 81.4 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.3 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -83.01 dB at ss_cold and -82.72 dB at ff_hot, against -82.66 and -82.83 dB on the transistors.
 
 .. image:: plots/held_error.png
    :width: 500
 
-The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body tie taken to VSS in the schematic and the layout) moves the model's THD at tt to -73.05 dB (clean-clone CI run of commit 1a41425), and the transistors give -72.2 dB with the same patch (thd testbench at tt on commit 3c3fe76, extracted core and shifter, outside CI). The model follows the faulty circuit to 0.85 dB, but both stay inside the -62 dB limit, because the switch's gate drive and width keep its on-resistance between 157 and 644 ohm even with its p-well grounded. The fault is therefore not caught by model_thd_tt, and it stands in signoff/pending.
+The planted p-well fault (`tests/faults/pwell_grounded_in_track.patch`, the body tie taken to VSS in the schematic and the layout) moves the model's THD at tt to -72.89 dB (CI run above), and the transistors give -72.2 dB with the same patch (thd testbench at tt on commit 3c3fe76, extracted core and shifter, outside CI). The model follows the faulty circuit to within 1 dB, but both stay inside the -62 dB limit, because the switch's gate drive and width keep its on-resistance between 157 and 644 ohm even with its p-well grounded. The fault is therefore not caught by model_thd_tt, and it stands in signoff/pending.
 
 Special cases
 -------------
@@ -240,12 +240,12 @@ Special cases
 
 **Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.759 V at ff_hot (restart testbench, outside CI), so you should not restart the clock after a stop of tens of milliseconds with this revision.
 
-**Start-up.** VPUMP settles within 13.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.56 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot).
+**Start-up.** VPUMP settles within 13.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.45 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). No junction is forward-biased by more than 0.277 V at ff_hot from the operating point on (stress testbench). At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
 
 Drawn cells
 -----------
 
-The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`) from the kit's device generators, DRC clean and LVS matched in the CI run above. The core takes 17,773 um2 (boost capacitor, hold-side MIMs and the deep n-wells included) and the shifter 576.6 um2. The clock generator, pump and hold capacitor are not drawn; they are simulated from their schematics with estimated wire loads.
+The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`) from the kit's device generators, DRC clean and LVS matched in the CI run above. The core takes 17,930 um2 (boost capacitor, hold-side MIMs and the deep n-wells included) and the shifter 576.6 um2. The clock generator, pump and hold capacitor are not drawn; they are simulated from their schematics with estimated wire loads.
 
 .. image:: plots/core_layout.png
    :width: 600
@@ -256,11 +256,10 @@ The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `l
 Not met or not run
 ------------------
 
-- Junction forward bias: the pump's stage 2 forward-biases its n-well by 0.49 V at start-up at ff_hot, against 0.3 V. Every core junction stays at or under 0.23 V.
-- Input current with the clock stopped: 18.8 uA at ff_hot, against 50 nA, on this revision of the core.
-- The level shifter takes 0.36 pC from VPUMP per hold edge at ff_hot, against the project's 0.2 pC.
-- Hold feedthrough (a stretch row): -55.3 dB against -66 dB.
-- At the crossings (doc/crossings.rst) the pump does not start at sf 1.62 V -40 C, VPUMP's minimum falls to 4.16 to 4.19 V at three 1.62 V crossings, and the 1.8 V stress reads 1.981 V at three 1.98 V crossings.
-- The planted gate-PMOS well fault cannot be shown caught while the junction row fails, and the planted p-well fault moves the model's THD only to -73.05 dB, short of the limit.
+- The level shifter takes 0.365 pC from VPUMP per hold edge at ff_hot, against the project's 0.2 pC; the core's LSO load alone takes about 0.215 pC.
+- Hold feedthrough (a stretch row): -55.2 dB against -66 dB.
+- The planted p-well fault moves THD only to about -72 dB, on the model and on the transistors, so model_thd_tt does not catch it.
+- At the crossings (doc/crossings.rst) the junction row fails at three 1.62 V crossings and at ff 1.98 V -40 C (0.33 to 0.39 V), the 1.8 V stress reads 1.981 V at three 1.98 V crossings, and the 5 V stress reaches 5.5001 V at ff 1.98 V 85 C with R and C high. The crossings were run without mismatch samples.
+- A restart after a 40 ms clock stop forward-biases a pump junction by 0.759 V at ff_hot (restart testbench, outside CI).
+- A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.
-- Transistor THD and settling on this revision were not rerun at reltol 1e-5; the model's staircase run was, and its THD moved by 0.22 dB.

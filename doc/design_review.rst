@@ -76,13 +76,13 @@ Second reading
    * - C1
      - With CLK stopped for milliseconds VPUMP decays, LSO drifts down, the lift PMOS turns on while both bottom-plate reset NMOS still conduct, and the held-off input draws current to ground.
      - serious
-     - A slow-falling node DLY gates a third NMOS in the reset stack, so the reset ends about 450 ns into hold and no path to VSS is left.
-     - input_leakage (leak bench, ff_hot, 40 ms with the clock stopped after 20 cycles)
+     - A slow-falling node DLY gates a third NMOS in the reset stack, so the reset ends about 450 ns into hold and no path to VSS is left. In the revised core CB can pull EN low, and so extend the reset, only while DLY is high; DLY is raised in track, not by a low RST; and RST falls before the decaying latch can pull EN low.
+     - input_leakage (leak bench, ff_hot, 40 ms with the clock stopped after 20 cycles; 17.0 nA in the CI run named in the README); the restart after such a stop (restart bench, outside CI) is open
    * - C2
      - An input that falls fast in mid-track leaves BODY above VIN, since the slow tie only protects rising inputs.
      - serious
      - Not fixed yet. A one-way fast discharge path from BODY to the lower of VIN and VOUT is needed. Until then a full-scale fall in track must last at least 1 us.
-     - falling bench (falls of 1 ns, 10 ns, 100 ns and 1 us at ff_hot), run outside CI; open in signoff/pending
+     - falling bench (falls of 1 ns, 10 ns, 100 ns and 1 us at ff_hot, commit 62feba5), run outside CI; the 1 us limit is stated in the README; open in signoff/pending
    * - C3
      - With the feedback NMOS's p-well on CB, PG pulled below CB at the first track of start-up forward-biases that well.
      - serious
@@ -104,13 +104,13 @@ Review of the first cut
    * - R10
      - THD was read from transients at ngspice's default reltol of 1e-3, which left millivolts of error in the held samples.
      - serious
-     - reltol 1e-4 in the spice options of every configuration; a run at 1e-5 moved THD at tt by 0.3 dB (see doc/failures.rst).
+     - reltol 1e-4 in the spice options of every configuration; on commit 340fca1 a run at 1e-5 moved THD at tt by 0.66 dB and the settling error by less than 1 uV (see doc/failures.rst).
      - thd at every corner, settling at ss_cold, on the converged decks
    * - R11
      - The pump's start-up forward-biased junctions by up to 1.03 V and stalled tight-tolerance runs at its first edge.
      - serious
-     - Start-up paths from VDD to VPUMP, weak ties that hold stage 1 and VTAP on VDD until VTAP rises, a VTAP reservoir, stage 1 NMOS in the substrate, a first edge split so that each well selector is on before its node moves, and wells that keep their highest level. Runs finish from t = 0 at reltol 1e-4. Stage 2 still forward-biases its n-well by 0.49 V at ff_hot during start-up, while VPUMP lags VTAP.
-     - junction_forward (stress bench, ff_hot; open, stage 2) and restart_forward (pump_startup bench, ff_hot)
+     - Start-up paths from VDD to VPUMP, weak ties that hold stage 1 and VTAP on VDD until VTAP rises, a VTAP reservoir, stage 1 NMOS in the substrate, a first edge split so that each well selector is on before its node moves, and wells that keep their highest level. Runs finish from t = 0 at reltol 1e-4. The stage 2 n-well is held over VTAP by its own bootstrapped pair and lifted by a kick at the first edge, so no junction passes 0.3 V at ff_hot.
+     - junction_forward (stress bench, ff_hot) and restart_forward (pump_startup bench, ff_hot), both met in the CI run named in the README; at 1.62 V and -40 C crossings some junctions still pass 0.3 V (doc/crossings.rst)
    * - R12
      - A full-scale input step in hold lifted LSO over VPUMP, putting 5.626 V across the LSO output NMOS.
      - serious

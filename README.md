@@ -11,37 +11,37 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit 1a41425 on 2026-12-24, with an empty HOME (45 minutes, while `make crossings` shared the machine). The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. That run ended in SIGNOFF FAIL, because the stopped-clock input current and the planted p-well fault had not yet been listed in `signoff/pending`; commit 3d65434 lists them and changes no circuit, and its own clean-clone CI run (empty HOME, 23 minutes) gave the same figures and ended in SIGNOFF OPEN, with .ci/run passing. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The model's staircase run, repeated at reltol 1e-5, moved its THD by 0.22 dB (see doc/failures.rst); the transistor THD and settling figures of this revision were not rerun at 1e-5.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d7fc70a on 2026-12-25, with an empty HOME, in 29.4 minutes. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.136 | dB | ff_hot | -84.574 | -82.136 | met, core and shifter extracted |
-| THD of the held samples at typical | at most -62 | -84.574 | dB | tt | -84.574 | -84.574 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4432 | V | ss_cold | 1.4432 | 1.4432 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4429 | V | ss_cold sample 7 | 1.4429 | 1.4437 | met, core and shifter extracted |
-| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8746 |  | ff_hot | 0.8746 | 0.8961 | met, core and shifter extracted |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.655 | dB | ss_cold | -84.419 | -82.655 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -84.419 | dB | tt | -84.419 | -84.419 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4416 | V | ss_cold | 1.4416 | 1.4416 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.441 | V | ss_cold sample 7 | 1.441 | 1.442 | met, core and shifter extracted |
+| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8738 |  | ff_hot | 0.8738 | 0.8957 | met, core and shifter extracted |
 | Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.326 | V | ff_hot | 5.326 | 5.326 | met, core and shifter extracted |
-| Largest forward bias of any junction | at most 0.3 | 0.49 | V | ff_hot | 0.49 | 0.49 | missed, core and shifter extracted |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 18835 | nA | ff_hot | 18835 | 18835 | missed, core and shifter extracted |
-| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.272 | mV | ss_cold | 0.272 | 0.272 | met, core and shifter extracted |
-| Average supply current at 1 MS/s | at most 20 | 10.292 | uA | tt | 10.292 | 10.292 | met, core and shifter extracted |
-| Pump output while the level shifter switches | at least 4.2 | 4.2658 | V | ss_cold | 4.2658 | 4.2658 | met, core and shifter extracted |
-| Pump start-up, from the first clock edge | at most 20 | 13.395 | us | ss_cold | 9.3079 | 13.395 | met, core and shifter extracted |
-| Model THD of the test signal | at most -62 | -84.291 | dB | tt | -84.291 | -84.291 | met, core and shifter extracted |
-| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.654 | dB | tt | 81.654 | 81.654 | met, core and shifter extracted (stretch) |
-| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.258 | dB | ff_hot | -55.258 | -55.258 | missed, core and shifter extracted (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 0.000264 | V | ff_hot | 0.00021881 | 0.000264 | met, core and shifter extracted |
-| Highest pump output | at most 5.45 | 5.2692 | V | ff_hot | 5.2692 | 5.2692 | met, core and shifter extracted |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.5598 | uA | ff_hot | 2.5598 | 2.5598 | met, core and shifter extracted |
-| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.297 | V | ff_hot | 0.297 | 0.297 | met, core and shifter extracted |
-| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 81.036 | mV | ff_hot | 76.053 | 81.036 | met, core and shifter extracted |
-| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.3572 | pC | ff_hot | 0.28481 | 0.3572 | missed, core and shifter extracted |
-| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.2 | ns | ss_cold | 23.67 | 86.2 | met, core and shifter extracted |
-| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.08 | ns | ff_hot | 31.08 | 52.58 | met, core and shifter extracted |
-| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.9 | ns | ss_cold | 6.9 | 20.5 | met, core and shifter extracted |
-| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.71 | met, core and shifter extracted |
-| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -80.997 | dB | ff_hot | -84.291 | -80.997 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.401 | V | ff_hot | 5.401 | 5.401 | met, core and shifter extracted |
+| Largest forward bias of any junction | at most 0.3 | 0.277 | V | ff_hot | 0.277 | 0.277 | met, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 17.021 | nA | ff_hot | 17.021 | 17.021 | met, core and shifter extracted |
+| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.275 | mV | ss_cold | 0.275 | 0.275 | met, core and shifter extracted |
+| Average supply current at 1 MS/s | at most 20 | 10.497 | uA | tt | 10.497 | 10.497 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.3339 | V | ss_cold | 4.3339 | 4.3339 | met, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 13.401 | us | ss_cold | 10.28 | 13.401 | met, core and shifter extracted |
+| Model THD of the test signal | at most -62 | -83.906 | dB | tt | -83.906 | -83.906 | met, core and shifter extracted |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.419 | dB | tt | 81.419 | 81.419 | met, core and shifter extracted (stretch) |
+| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.165 | dB | ff_hot | -55.165 | -55.165 | missed, core and shifter extracted (stretch) |
+| Highest switch gate voltage while holding | at most 0.2 | 0.00076285 | V | ff_hot | 0.00023137 | 0.00076285 | met, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.354 | V | ff_hot | 5.354 | 5.354 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4467 | uA | ff_hot | 2.4467 | 2.4467 | met, core and shifter extracted |
+| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.222 | V | ff_hot | 0.222 | 0.222 | met, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.384 | mV | ff_hot | 75.301 | 80.384 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36488 | pC | ff_hot | 0.29314 | 0.36488 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.37 | ns | ss_cold | 23.73 | 86.37 | met, core and shifter extracted |
+| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.13 | ns | ff_hot | 31.13 | 52.64 | met, core and shifter extracted |
+| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.89 | ns | ss_cold | 6.89 | 20.51 | met, core and shifter extracted |
+| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.6 | met, core and shifter extracted |
+| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -82.721 | dB | ff_hot | -83.906 | -82.721 | met, core and shifter extracted |
 
 The datasheet (doc/datasheet.rst) gives these figures per corner for an integrator, and doc/crossings.rst gives the crossings of the ranges.
 
