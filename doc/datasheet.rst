@@ -263,3 +263,4 @@ Not met or not run
 - A restart after a 40 ms clock stop forward-biases a pump junction by 0.759 V at ff_hot (restart testbench, outside CI).
 - A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.
+- No figure of this revision was rerun at reltol 1e-5. The thd and settle testbenches were checked at 1e-5 on commit 340fca1, before the pump's fourth round (0.66 dB and less than 1 uV), so the THD, settling and millivolt stress figures above are not shown converged on the final pump.

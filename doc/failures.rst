@@ -302,4 +302,4 @@ The peak input current with the clock stopped is now 17.0 nA (leak testbench at 
 Restart after the latch has let go
 ----------------------------------
 
-A restart testbench (benches/restart.spice, outside CI) stops the clock for 40 ms with VIN at 3.5 V and then clocks 30 more cycles. At ff_hot with the fourth-round pump, no junction in the sampler passes 0.075 V during the stop, and the input draws at most 17.0 nA. At the first edge of the restart, gpp rises 0.759 V over the stage 2 n-well (xmgpp, 40.021 ms). By then the well has decayed from 5.6 V to 3.76 V through its pair's restores, and gpp, which keeps its level while VPUMP decays, is lifted by its plate from 3.34 V. The sampler tracks again from the third cycle on. This is not fixed. The pump_startup testbench's 3 ms stop does not show it, since the well then still sits over VPUMP.
+A restart testbench (benches/restart.spice, outside CI) stops the clock for 40 ms with VIN at 3.5 V and then clocks 30 more cycles. At ff_hot with the fourth-round pump (commit d7fc70a, extracted core and shifter, schematic pump, reltol 1e-4), no junction in the sampler passes 0.075 V during the stop, and the input draws at most 17.0 nA. At the first edge of the restart, gpp rises 0.759 V over the stage 2 n-well (xmgpp, 40.021 ms). By then the well has decayed from 5.6 V to 3.76 V through its pair's restores, and gpp, which keeps its level while VPUMP decays, is lifted by its plate from 3.34 V. The sampler tracks again from the third cycle on. This is not fixed. The pump_startup testbench's 3 ms stop does not show it, since the well then still sits over VPUMP.
