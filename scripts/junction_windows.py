@@ -18,6 +18,16 @@ def window(table, start, stop):
     return {name: values[keep] for name, values in table.items()}
 
 
+def settled(table, node, tolerance=1e-4):
+    """The time from which a node stays within the tolerance of its final value."""
+    time, values = table["time"], stress.Voltages(table)(node)
+    away = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
+    index = away[-1] + 1 if len(away) else 0
+    if index >= len(time) - 1:
+        raise waves.WaveError(f"{node} settles only at the end of the record")
+    return float(time[index])
+
+
 def lowest(table, nodes):
     """The lowest voltage of any listed node, with the node and the time."""
     time = table["time"]
@@ -35,6 +45,8 @@ def main():
     parser.add_argument("raw", help="binary raw file holding every node of the block")
     parser.add_argument("--netlist", default="run.sp", help="the deck that was simulated (default: run.sp in SIGNOFF_DIR)")
     parser.add_argument("--within", required=True, help="prefix of the block's instance names, such as xdut.xpump.")
+    parser.add_argument("--settled", metavar="NODE",
+                        help="start every window no earlier than this node settles within 0.1 mV of its final value, such as the end of a supply ramp")
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"), required=True,
                         help="a named time window, in seconds")
     args = parser.parse_args()
@@ -47,9 +59,13 @@ def main():
         nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
         print(f"read {len(devices)} devices under {args.within} on {len(nodes)} nodes")
         table = waves.read_raw(args.raw)
+        floor = -np.inf
+        if args.settled:
+            floor = settled(table, args.settled.lower())
+            print(f"{args.settled} settles at {floor * 1e6:.4f} us")
         results = []
         for name, start, stop in args.window:
-            part = window(table, float(start), float(stop))
+            part = window(table, max(float(start), floor), float(stop))
             worst = stress.stress(devices, stress.Voltages(part))
             results.append((name, worst, lowest(part, nodes)))
     except waves.WaveError as error:

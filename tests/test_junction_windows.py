@@ -69,3 +69,49 @@ def test_command_fails_on_missing_raw(tmp_path, cases):
                 "--within", "xdut.", "--window", "all", "0", "1"])
     assert done.returncode != 0
     assert "no such file" in done.stderr
+
+
+def ramp_table():
+    time = np.arange(11) * 1e-6
+    supply = np.minimum(time / 4e-6, 1.0) * 1.8
+    return {"time": time, "v(vdd)": supply, "v(a)": supply - 0.2}
+
+
+def test_settled_finds_the_end_of_a_ramp():
+    assert junction_windows.settled(ramp_table(), "vdd") == pytest.approx(4e-6)
+
+
+def test_settled_waits_for_an_overshoot():
+    ramp = ramp_table()
+    ramp["v(vdd)"][6] = 1.85
+    assert junction_windows.settled(ramp, "vdd") == pytest.approx(7e-6)
+
+
+def test_settled_fails_on_a_node_still_moving():
+    ramp = ramp_table()
+    ramp["v(vdd)"] = ramp["time"] * 1e5
+    with pytest.raises(waves.WaveError, match="settles only at the end"):
+        junction_windows.settled(ramp, "vdd")
+
+
+def test_settled_fails_on_a_missing_node():
+    with pytest.raises(waves.WaveError, match="no node nvdd"):
+        junction_windows.settled(ramp_table(), "nvdd")
+
+
+def test_command_judges_only_after_the_supply_settles(tmp_path, cases):
+    # A junction forward-biased by 0.6 V during the ramp and by 0.25 V after it.
+    (tmp_path / "run.sp").write_text((cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1))
+    time = np.linspace(0, 2e-6, 21)
+    vectors = {"time": time, "v(vdd)": np.minimum(time / 1e-6, 1.0) * 1.8, "v(in)": 0 * time,
+               "v(out)": np.where(time < 1e-6, -0.6, -0.25), "v(hv)": 3 + 0 * time}
+    for node in ("xpump.mid", "xpump.well", "xpump.pw"):
+        vectors[f"v({node})"] = 0 * time + (3.0 if node.endswith("well") else 0.0)
+    write_raw(tmp_path / "ramp.raw", vectors)
+    arguments = [str(tmp_path / "ramp.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.",
+                 "--window", "powered", "0", "1"]
+    assert "powered_forward_v = 0.600" in run(arguments).stdout
+    done = run(arguments + ["--settled", "vdd"])
+    assert done.returncode == 0, done.stderr
+    assert "vdd settles at 1.0000 us" in done.stdout
+    assert "powered_forward_v = 0.250" in done.stdout
