@@ -29,6 +29,7 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 .save v(xdut.xpump.wp) v(xdut.xpump.wq) v(xdut.xpump.kick) v(xdut.xpump.nk) v(xdut.xpump.nor_q0)
 .save v(xdut.xpump.flyb) v(xdut.xpump.nwell1) v(xdut.xpump.hn)
 .save v(xdut.xpump.act) v(xdut.xpump.actb) v(xdut.xpump.run) v(xdut.xpump.ndp) v(xdut.xpump.pdb)
+.save v(xdut.xpump.run2) v(xdut.xpump.run2s) v(xdut.xpump.up)
 .save v(xdut.xpump.flyp) v(xdut.xpump.flyq) v(xdut.xpump.nwell2) v(xdut.xpump.pw2)
 .save v(xdut.xpump.gnp) v(xdut.xpump.gnq) v(xdut.xpump.gpp) v(xdut.xpump.gpq) v(xdut.xpump.hp)
 .tran 1n 3.031m 0 1u

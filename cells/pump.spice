@@ -69,17 +69,27 @@ cwire_pdb pdb VSS 1f
 * Mark the first track
 * act is low from power-up to the first track and high from then on, also
 * through a stopped clock, so only the first edge is split. The set device
-* takes its source from ckb2 and the keeper its gate from run, so neither
+* takes its source from ckb2 and the keeper its gate from up, so neither
 * can hold act up at the operating point. A latch with its set PMOS on VDD
 * found act high there at ff_hot.
 XMACP act ck2 ckb2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splits the first edge by about 40 ns at ss_cold and 8 ns at ff_hot
-XMACK VDD run act VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps act once VTAP is up
+XMACK VDD up act VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps act once VTAP is up
 XMACN act actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the set device
 XMAIP actb act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ actb gates about 60 um of the start-up logic
 XMAIN actb act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCACT act VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 128 fF sets the split
 cwire_act act VSS 2f
 cwire_actb actb VSS 2f
+
+* Mark VTAP a threshold over VDD
+* up follows VTAP once the pump has lifted it, and is held at 0 V until the
+* first track. The keeper takes its gate from up and not from run, which
+* follows actb: through run, a keeper let act and run set each other during a
+* 1 us supply ramp at tt, and the pump came up with its ties off.
+XMUP up VDD VTAP nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUPN up actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCUP up VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 $ 32 fF keeps actb's fall from kicking up below VSS
+cwire_up up VSS 2f
 
 * Gate-drive plates for stage 2
 * Each gate plate takes an early edge from its own chain (ck2, ckb2) and a late
@@ -136,22 +146,25 @@ cwire_flyb flyb VSS 5f
 XMW1A nwell1 flyb BOOT nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ follows the first edge, when VTAP is still low
 XMW1B nwell1 BOOT flyb nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwire_nwell1 nwell1 VSS 20f
-XCW1 nwell1 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF holds the well within 0.1 V of VDD while BOOT first falls
+XCW1 nwell1 VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF holds the well within 0.1 V of VDD while BOOT first falls, and lifts it with VDD
 
 * Tie the idle stage 1 to VDD
-* run follows VTAP once VTAP is a threshold over VDD and is near 0 V before,
-* so the ties hold BOOT, flyb and VTAP on VDD at the operating point and let
-* go once the pump runs. BOOT then falls to about 0 V at the first edge, not
-* below VSS, and the well never drops under the ties' VDD terminals.
-XMRUN run VDD VTAP nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRLK run VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage only
+* run is an inverter of actb on nwell1, so it is 0 V from power-up to the
+* first track and follows nwell1, the highest stage 1 node, from then on. The
+* ties hold BOOT, flyb, VTAP and nwell1 on VDD while the pump is idle, and are
+* off from the first track on, so they can be strong enough to follow a fast
+* supply ramp. A run that followed VTAP through a PMOS gated by VDD had no
+* pull-down, and a supply ramp left it near 0.76 V with the ties half on.
+XMRUN run actb nwell1 nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRDN run actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage from nwell1 in a stopped clock
 XCRUN run VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ keeps the ties' gate kicks off run
-XMTIE BOOT run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, it costs start-up charge until run rises
-XMTIB flyb run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTIT VTAP run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTIE BOOT run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 us into C1 after a fast ramp
+XMTIB flyb run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flyb must reach VDD by the end of a 1 us ramp, since BOOT's fall joins it to the well
+XMTIT VTAP run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIW nwell1 run VDD nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the well leads its nodes up a 1 us ramp
 cwire_run run VSS 2f
 
-* Start VPUMP from VDD
+* Hold VPUMP a threshold under VDD in a stopped clock
 XSUP VDD VDD VPUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold VTAP
@@ -262,6 +275,35 @@ XCHP hp ck2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 130 fF against about 8 fF 
 XMHP VPUMP gpp hp nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it loses the race at the falling edge
 XCHV hp VPUMP sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ hp follows part of VPUMP's droop in track, so it lands under the well in hold
 cwire_hp hp VSS 2f
+
+* Tie the idle stage 2 to VDD
+* Until the first edge every stage 2 node is tied to VDD, directly or through
+* VTAP, VPUMP and flyq, which is where the first edge expects it. After a
+* supply ramp these nodes are otherwise held only by capacitors and junctions.
+* run2 follows nwell2 from the first edge on, so every tie is off however far
+* VPUMP lags through start-up. Its pull-down has its source on kick and its
+* p-well on act, so it lets go with the kick and sees no more than 3.6 V.
+* hn falls at most 0.27 V under VDD, so its tie sits in hn's own n-well and
+* leaves hn no junction in nwell2, over which it rose on a restart.
+XMR2S run2s VDD nwell2 nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while the well idles on VDD, so no current flows
+XMR2D run2 run2 run2s nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twenty times the W/L of the ties on nwell2, wp and wq, the nodes at the well's level, so each passes a twentieth of the current still charging run2
+XMR2N run2 VDD kick act sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since what it leaks drains the well through the diode in a stopped clock
+cwire_run2 run2 VSS 5f
+cwire_run2s run2s VSS 1f
+cwire_act_pw act VDD 2f $ the pull-down's p-well against its deep n-well on VDD
+XMTW2 nwell2 run2 VDD nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the least load of any tie, so the well leads every node up a 1 us ramp
+XMTVP VPUMP run2 VDD nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTGPP gpp run2 VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTGPQ gpq run2 VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTHP hp run2 VPUMP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTFP flyp run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTFQ flyq run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTGNP gnp run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTGNQ gnq run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTHN hn run2 VDD hn sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTWP wp run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTWQ wq run2 VTAP nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTPW pw2 run2 flyq nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from flyq, the slowest node up a ramp, so the p-well stays under every node
 
 * Output reservoir
 * 4 pF holds the drawn shifter's hold-edge draw, which lands while both stage 2

@@ -126,3 +126,21 @@ Review of the first cut
      - minor
      - Printed at every corner from a fit of the held samples. The clock generator's input RC is shortened from 60 to 40 ns, and its hold-side phases are clamped until G has fallen, which also fixed G left high when HLD rose at ss_cold.
      - aperture_delay (thd bench, every corner), gate_in_hold and body_ground_wait (thd and clkgen benches, every corner)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - After a supply ramp from 0 V the pump's wells sit where its first edge does not expect them (0.922 V at ff_hot).
+     - serious
+     - Every pump node tied to VDD until the first edge.
+     - powerup_pump_forward (ff_hot)

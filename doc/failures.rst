@@ -303,3 +303,20 @@ Restart after the latch has let go
 ----------------------------------
 
 A restart testbench (benches/restart.spice, outside CI) stops the clock for 40 ms with VIN at 3.5 V and then clocks 30 more cycles. At ff_hot with the fourth-round pump (commit d7fc70a, extracted core and shifter, schematic pump, reltol 1e-4), no junction in the sampler passes 0.075 V during the stop, and the input draws at most 17.0 nA. At the first edge of the restart, gpp rises 0.759 V over the stage 2 n-well (xmgpp, 40.021 ms). By then the well has decayed from 5.6 V to 3.76 V through its pair's restores, and gpp, which keeps its level while VPUMP decays, is lifted by its plate from 3.34 V. The sampler tracks again from the third cycle on. This is not fixed. The pump_startup testbench's 3 ms stop does not show it, since the well then still sits over VPUMP.
+
+Pump left in the state of a supply ramp
+---------------------------------------
+
+Every transient started from the DC operating point, where leakage sets each stage 2 node near VDD and run near 0 V, and the pump's first edge was designed for that state. A supply ramp from 0 V leaves it elsewhere. The stage 2 nodes, held only by capacitors and junctions, sat near 0 V, nwell1 trailed a fast ramp, and run, which had no pull-down, sat near 0.76 V with the stage 1 ties half on. The powerup testbench at ff_hot (every node from 0 V, VDD ramped in 100 us or 1 us with CLK held low, the first CLK rise 10 us after VDD is up or 1 us before, junctions read once VDD is up) gave 0.650, 0.703, 0.320 and 0.922 V on the pump of commit f960ee0 (schematic pump, extracted core and shifter). After the 100 us ramp nwell2 sat 0.47 to 0.50 V under VPUMP for the whole wait.
+
+Every pump node is now tied to VDD until the first edge, directly or through VTAP, VPUMP and flyq. run is an inverter of actb on nwell1, so the stage 1 ties, now strong enough for a 1 us ramp, hold until the first track. nwell1 has a tie of its own and its MIM goes to VDD. The stage 2 ties are gated by run2, which follows nwell2 through a PMOS pair once the kick rises, so they are off however far VPUMP lags through start-up. These attempts failed on the way, each in the powerup testbench at ff_hot unless named otherwise:
+
+- Stage 2 ties gated by a follower of VPUMP. A tie from VDD left nwell2 0.85 V under VDD at the end of a 1 us ramp, and the ties on nodes that start-up lifts a threshold over VPUMP (nwell2, wp, wq, the NMOS gates) conducted.
+- A run2 follower of 0.42 um charged run2 slowly, the ties on hn and gnp drained them, and hn fell 0.53 V under the p-well at the first hold entry. A 4 um follower fixed it.
+- The p-well tied to VTAP outran flyq after a 1 us ramp (0.35 V). Grounding the p-well until the kick let its selectors drain flyq to VSS and held VTAP at 1.06 V. The p-well is now tied from flyq.
+- Ties of 0.42 by 1 um left the 2 pF flying nodes and VPUMP 0.4 to 0.6 V behind a 1 us ramp, and with the clock started at once the p-well rose 0.36 V over flyp at the second edge. Those ties are now 2 um wide.
+- run2's pull-down to VSS, 0.5 um long, leaked 410 pA from the well through the follower in a stopped clock, and a restart after 3 ms read 1.04 V (pump_startup testbench). At 4 um run2 sat within 0.1 V of the 5.6 V well and put up to 5.55 V across the pull-down. Its source is now kick and its p-well act, so it sees at most 3.6 V.
+- A keeper on act gated by run, once run became an inverter of actb, let act and run set each other during a 1 us ramp at tt. The keeper now takes its gate from up, which follows VTAP and is held at 0 V until the first track.
+- A tie in its own n-well on the node it ties forward-biases whenever that node falls under the tie's source. gnq falls 0.31 V under VDD at the first edge at ff_hot and gnp 0.35 V at ss_cold, so only hn's tie is built that way.
+
+With the final pump the powerup testbench reads at most 0.276 V in the pump at ff_hot over the four cases, and the pump_startup testbench 0.276, 0.232 and 0.262 V at start-up and 0.221, 0.146 and 0.153 V on the restart after 3 ms, at ff_hot, tt and ss_cold (outside CI, schematic pump, extracted core and shifter). Three things are left. In the core, PG rises over its CT well by 0.568 V at the end of a 1 us ramp and 0.345 V at the end of a 100 us ramp, because TON's ramp couples PG up while the precharge NMOS brings CT only to a threshold under VDD, so the powerup row over the whole sampler is not met. The ties' junction leakage, about 4 to 7 pA each at ff_hot, drains nwell2 faster in a stopped clock (3.28 V after 40 ms against 3.76 V before), and the restart after a 40 ms stop now forward-biases gnp over nwell2 by 0.943 V, where gpp read 0.759 V before (restart testbench, ff_hot, outside CI). After a 1 us ramp at tt and ss_cold the clock generator holds PCK low until VDD passes about 1.1 V (tt), the pump takes that for its first track, act is set and the ties let go, and the pump's junctions reach 1.01 to 1.08 V (powerup testbench, outside CI), where the pump before the ties read 0.473 V at tt and 0.219 V at ss_cold. After a 100 us ramp it stays within 0.262 V there.

@@ -81,7 +81,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Testbenches
 
-The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`).
+The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. The powerup testbench ramps the supply itself, so its clock comes from a kit buffer on VDD instead. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`).
 
 | Testbench | Stimulus | Figures |
 |---|---|---|
@@ -93,6 +93,7 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | pump | whole circuit from the first clock edge | vpump_min_v, vpump_max_v, settle_us |
 | feedthrough | 476.5625 kHz full-scale sine in hold | feedthrough_db |
 | pump_startup | whole circuit from t = 0, 20 clocks, 3 ms in hold, 10 more clocks; the pump's junctions read by `junction_windows.py` | startup_forward_v, restart_forward_v, their lowest nodes and 5 V stress |
+| powerup | every node from 0 V, VDD ramped from 0 in 100 us or 1 us with CLK held low and driven by a kit `sky130_fd_sc_hd__buf_2` on VDD, the first CLK rise 10 us after VDD is up or 1 us before; every junction read by `junction_windows.py` from the moment VDD has settled | powered_forward_v (the whole sampler), pump_forward_v (the pump alone), their lowest nodes and 5 V stress |
 | shifter_output | full-scale steps in hold and at track starts, VPUMP through an ammeter | lso_over_vpump_mv, q_track_pc, q_hold_pc, the TRK to LSO delays |
 | clkgen | input at 3.5 V, phases read after 20 us | gap_hold_ns, gap_track_ns, bgnd_wait_ns, gate_delay_ns |
 | falling | full-scale falls in mid-track of 1 ns, 10 ns, 100 ns and 1 us, read by `junction_windows.py` | fall_*_forward_v (run outside CI, as no row uses it) |
@@ -105,8 +106,8 @@ All transients use gear integration at reltol 1e-4. The trapezoidal method stall
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.759 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.943 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the core's PG over its CT well at the end of a supply ramp, the 1.8 V stress of the clock generator's first TRK edge, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
