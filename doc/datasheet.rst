@@ -65,7 +65,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d7fc70a on 2026-12-25 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent.
+The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit c32116f on 2026-12-25 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent.
 
 .. list-table::
    :header-rows: 1
@@ -79,16 +79,16 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - From
    * - THD of the held samples
      - dB
-     - -82.655
-     - -84.419
-     - -82.827
+     - -82.712
+     - -85.083
+     - -82.772
      - at most -62
      - extracted
    * - THD of the held samples, model
      - dB
-     - -83.012
-     - -83.906
-     - -82.721
+     - -83.289
+     - -85.277
+     - -82.361
      - at most -62
      - model
    * - Gate drive while tracking, least
@@ -115,20 +115,20 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
    * - Supply current at 1 MS/s
      - uA
      - not run
-     - 10.49665
+     - 10.50565
      - not run
      - at most 20
      - extracted
    * - Aperture delay after the CLK fall
      - ns
-     - 86.37
-     - 44.08
+     - 86.36
+     - 44.09
      - 23.73
      - at most 100 (project's own)
      - extracted
    * - VPUMP, least
      - V
-     - 4.333863
+     - 4.33405
      - not run
      - not run
      - at least 4.2
@@ -137,62 +137,76 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - V
      - not run
      - not run
-     - 5.353983
+     - 5.352956
      - at most 5.45
      - extracted
    * - Pump start-up
      - us
-     - 13.40064
-     - 11.30233
-     - 10.28036
+     - 12.35661
+     - 10.31056
+     - 9.30767
      - at most 20
      - extracted
    * - G in hold, highest
      - V
-     - 0.000231372
-     - 0.0004207677
-     - 0.0007628524
+     - 0.0002310243
+     - 0.0004208025
+     - 0.0007629261
      - at most 0.2
      - extracted
    * - 1.8 V device stress
      - V
      - not run
      - not run
-     - 1.98
+     - 1.981
      - at most 1.98
      - extracted
    * - 5 V device stress
      - V
      - not run
      - not run
-     - 5.401
+     - 5.4
      - at most 5.5
      - extracted
    * - Junction forward bias
      - V
      - not run
      - not run
-     - 0.277
+     - 0.276
+     - at most 0.3
+     - extracted
+   * - Junction forward bias after a power-up, pump
+     - V
+     - not run
+     - not run
+     - 0.276
+     - at most 0.3
+     - extracted
+   * - Junction forward bias after a power-up, whole sampler
+     - V
+     - not run
+     - not run
+     - 0.568
      - at most 0.3
      - extracted
    * - Input current, switch off, clock stopped
      - nA
      - not run
      - not run
-     - 17.02146
+     - 17.02572
      - at most 50
      - extracted
    * - Hold feedthrough at 476.5625 kHz
      - dB
      - not run
      - not run
-     - -55.16471764
+     - -55.16471911
      - at most -66 (stretch)
      - extracted
    * - SNDR at 476.5625 kHz, 4096 samples, model
      - dB
      - not run
-     - 81.419
+     - 82.19
      - not run
      - at least 62 (stretch)
      - model
@@ -226,7 +240,7 @@ Model
 
 Its parameters come from block runs that it makes at each corner through the sign-off netlist (extracted core and shifter): a staircase of 69 DC levels from 0.1 to 3.5 V gives the static error e(x) after BGND has risen, and the gate and body voltages at the end of each track; a DC run of the switch's own devices at those voltages gives R_on(x); an AC run of the held node gives C_hold; a hold-mode run with a full-scale 476.5625 kHz input gives the feedthrough a. The noise n is kT/C from C_hold, with a fixed seed. A `.noise` run of the track network is printed beside it as an estimate from .noise; the kit's fully-on g5v0d10v5 can make that figure read low.
 
-At tt the model gives -83.91 dB against the transistors' -84.42 dB, 0.51 dB apart, and 81.4 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.3 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -83.01 dB at ss_cold and -82.72 dB at ff_hot, against -82.66 and -82.83 dB on the transistors.
+At tt the model gives -85.28 dB against the transistors' -85.08 dB, 0.19 dB apart, and 82.2 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.3 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -83.29 dB at ss_cold and -82.36 dB at ff_hot, against -82.71 and -82.77 dB on the transistors.
 
 .. image:: plots/held_error.png
    :width: 500
@@ -238,9 +252,11 @@ Special cases
 
 **Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.557 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, while with a 1 us fall no core junction passes 0.192 V (falling testbench on commit 62feba5, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
-**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.759 V at ff_hot (restart testbench, outside CI), so you should not restart the clock after a stop of tens of milliseconds with this revision.
+**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench on commit c32116f, outside CI), so you should not restart the clock after a stop of tens of milliseconds with this revision.
 
-**Start-up.** VPUMP settles within 13.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.45 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). No junction is forward-biased by more than 0.277 V at ff_hot from the operating point on (stress testbench). At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
+**Start-up.** VPUMP settles within 12.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.45 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). From the operating point on, no junction is forward-biased by more than 0.276 V at ff_hot (stress testbench).
+
+Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before, no pump junction is forward-biased by more than 0.276 V at ff_hot once VDD is up (powerup testbench, CI run above). The core does not yet hold its junctions through a power-up: at the end of the ramp PG sits over its CT well by up to 0.568 V after a 1 us ramp and 0.345 V after a 100 us ramp at ff_hot, so the sampler as a whole misses the 0.3 V limit from a power-up. At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI). No supply ramp is yet shown to keep every junction of the sampler within 0.3 V. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
 
 Drawn cells
 -----------
@@ -260,7 +276,9 @@ Not met or not run
 - Hold feedthrough (a stretch row): -55.2 dB against -66 dB.
 - The planted p-well fault moves THD only to about -72 dB, on the model and on the transistors, so model_thd_tt does not catch it.
 - At the crossings (doc/crossings.rst) the junction row fails at three 1.62 V crossings and at ff 1.98 V -40 C (0.33 to 0.39 V), the 1.8 V stress reads 1.981 V at three 1.98 V crossings, and the 5 V stress reaches 5.5001 V at ff 1.98 V 85 C with R and C high. The crossings were run without mismatch samples.
-- A restart after a 40 ms clock stop forward-biases a pump junction by 0.759 V at ff_hot (restart testbench, outside CI).
+- A restart after a 40 ms clock stop forward-biases a pump junction by 0.942 V at ff_hot (restart testbench, outside CI).
+- After a supply ramp from 0 V the core's PG sits over its CT well by up to 0.568 V at ff_hot (powerup testbench, CI run above), and after a 1 us ramp at tt and ss_cold the pump's junctions reach 1.08 V (outside CI).
+- The 1.8 V stress reads 1.981 V at ff_hot (1.9805 V across the clock generator's XND1 at the first TRK rise), against 1.98 V.
 - A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.
 - No figure of this revision was rerun at reltol 1e-5. The thd and settle testbenches were checked at 1e-5 on commit 340fca1, before the pump's fourth round (0.66 dB and less than 1 uV), so the THD, settling and millivolt stress figures above are not shown converged on the final pump.

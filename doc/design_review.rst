@@ -109,7 +109,7 @@ Review of the first cut
    * - R11
      - The pump's start-up forward-biased junctions by up to 1.03 V and stalled tight-tolerance runs at its first edge.
      - serious
-     - Start-up paths from VDD to VPUMP, weak ties that hold stage 1 and VTAP on VDD until VTAP rises, a VTAP reservoir, stage 1 NMOS in the substrate, a first edge split so that each well selector is on before its node moves, and wells that keep their highest level. Runs finish from t = 0 at reltol 1e-4. The stage 2 n-well is held over VTAP by its own bootstrapped pair and lifted by a kick at the first edge, so no junction passes 0.3 V at ff_hot.
+     - Ties that hold every pump node on VDD until the first edge, a VTAP reservoir, stage 1 NMOS in the substrate, a first edge split so that each well selector is on before its node moves, and wells that keep their highest level. Runs finish from t = 0 at reltol 1e-4. The stage 2 n-well is held over VTAP by its own bootstrapped pair and lifted by a kick at the first edge, so no junction passes 0.3 V at ff_hot.
      - junction_forward (stress bench, ff_hot) and restart_forward (pump_startup bench, ff_hot), both met in the CI run named in the README; at 1.62 V and -40 C crossings some junctions still pass 0.3 V (doc/crossings.rst)
    * - R12
      - A full-scale input step in hold lifted LSO over VPUMP, putting 5.626 V across the LSO output NMOS.

@@ -319,4 +319,4 @@ Every pump node is now tied to VDD until the first edge, directly or through VTA
 - A keeper on act gated by run, once run became an inverter of actb, let act and run set each other during a 1 us ramp at tt. The keeper now takes its gate from up, which follows VTAP and is held at 0 V until the first track.
 - A tie in its own n-well on the node it ties forward-biases whenever that node falls under the tie's source. gnq falls 0.31 V under VDD at the first edge at ff_hot and gnp 0.35 V at ss_cold, so only hn's tie is built that way.
 
-With the final pump the powerup testbench reads at most 0.276 V in the pump at ff_hot over the four cases, and the pump_startup testbench 0.276, 0.232 and 0.262 V at start-up and 0.221, 0.146 and 0.153 V on the restart after 3 ms, at ff_hot, tt and ss_cold (outside CI, schematic pump, extracted core and shifter). Three things are left. In the core, PG rises over its CT well by 0.568 V at the end of a 1 us ramp and 0.345 V at the end of a 100 us ramp, because TON's ramp couples PG up while the precharge NMOS brings CT only to a threshold under VDD, so the powerup row over the whole sampler is not met. The ties' junction leakage, about 4 to 7 pA each at ff_hot, drains nwell2 faster in a stopped clock (3.28 V after 40 ms against 3.76 V before), and the restart after a 40 ms stop now forward-biases gnp over nwell2 by 0.943 V, where gpp read 0.759 V before (restart testbench, ff_hot, outside CI). After a 1 us ramp at tt and ss_cold the clock generator holds PCK low until VDD passes about 1.1 V (tt), the pump takes that for its first track, act is set and the ties let go, and the pump's junctions reach 1.01 to 1.08 V (powerup testbench, outside CI), where the pump before the ties read 0.473 V at tt and 0.219 V at ss_cold. After a 100 us ramp it stays within 0.262 V there.
+With the final pump the powerup testbench reads at most 0.276 V in the pump at ff_hot over the four cases, and the pump_startup testbench 0.276, 0.232 and 0.262 V at start-up and 0.221, 0.146 and 0.153 V on the restart after 3 ms, at ff_hot, tt and ss_cold (outside CI, schematic pump, extracted core and shifter). Three things are left. In the core, PG rises over its CT well by 0.568 V at the end of a 1 us ramp and 0.345 V at the end of a 100 us ramp, because TON's ramp couples PG up while the precharge NMOS brings CT only to a threshold under VDD, so the powerup row over the whole sampler is not met. The ties' junction leakage, about 4 to 7 pA each at ff_hot, drains nwell2 faster in a stopped clock (3.27 V after 40 ms against 3.76 V before), and the restart after a 40 ms stop now forward-biases gnp over nwell2 by 0.942 V, where gpp read 0.759 V before (restart testbench, ff_hot, outside CI). After a 1 us ramp at tt and ss_cold the clock generator holds PCK low until VDD passes about 1.1 V (tt), the pump takes that for its first track, act is set and the ties let go, and the pump's junctions reach 1.01 to 1.08 V (powerup testbench, outside CI), where the pump before the ties read 0.473 V at tt and 0.219 V at ss_cold. After a 100 us ramp it stays within 0.262 V there.

@@ -11,37 +11,39 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit d7fc70a on 2026-12-25, with an empty HOME, in 29.4 minutes. A second clean-clone run of commit df7ef2b, which changes only documents and the text of signoff/pending, gave the same values file and ended the same way in 26.9 minutes. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The pump changed after the 340fca1 check, and no figure of commit d7fc70a was rerun at 1e-5, so its THD, settling and millivolt stress figures (1.98 V and 5.401 V) are not shown converged on this revision.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit c32116f on 2026-12-25, with an empty HOME, in 37.2 minutes, while three single-threaded runs outside CI shared the machine. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress, the power-up junctions of the whole sampler, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No figure of commit c32116f was rerun at 1e-5, so its THD, settling and millivolt stress figures are not shown converged on this revision. THD at tt moved from -84.42 dB on commit d7fc70a to -85.08 dB here, within the 0.66 dB that the tighter tolerance moved it on commit 340fca1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.655 | dB | ss_cold | -84.419 | -82.655 | met, core and shifter extracted |
-| THD of the held samples at typical | at most -62 | -84.419 | dB | tt | -84.419 | -84.419 | met, core and shifter extracted |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.712 | dB | ss_cold | -85.083 | -82.712 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -85.083 | dB | tt | -85.083 | -85.083 | met, core and shifter extracted |
 | Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4416 | V | ss_cold | 1.4416 | 1.4416 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.441 | V | ss_cold sample 7 | 1.441 | 1.442 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4409 | V | ss_cold sample 7 | 1.4409 | 1.4423 | met, core and shifter extracted |
 | Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8738 |  | ff_hot | 0.8738 | 0.8957 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.98 | V | ff_hot | 1.98 | 1.98 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.401 | V | ff_hot | 5.401 | 5.401 | met, core and shifter extracted |
-| Largest forward bias of any junction | at most 0.3 | 0.277 | V | ff_hot | 0.277 | 0.277 | met, core and shifter extracted |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 17.021 | nA | ff_hot | 17.021 | 17.021 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.981 | V | ff_hot | 1.981 | 1.981 | missed, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.4 | V | ff_hot | 5.4 | 5.4 | met, core and shifter extracted |
+| Largest forward bias of any junction | at most 0.3 | 0.276 | V | ff_hot | 0.276 | 0.276 | met, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 17.026 | nA | ff_hot | 17.026 | 17.026 | met, core and shifter extracted |
 | Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.275 | mV | ss_cold | 0.275 | 0.275 | met, core and shifter extracted |
-| Average supply current at 1 MS/s | at most 20 | 10.497 | uA | tt | 10.497 | 10.497 | met, core and shifter extracted |
-| Pump output while the level shifter switches | at least 4.2 | 4.3339 | V | ss_cold | 4.3339 | 4.3339 | met, core and shifter extracted |
-| Pump start-up, from the first clock edge | at most 20 | 13.401 | us | ss_cold | 10.28 | 13.401 | met, core and shifter extracted |
-| Model THD of the test signal | at most -62 | -83.906 | dB | tt | -83.906 | -83.906 | met, core and shifter extracted |
-| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.419 | dB | tt | 81.419 | 81.419 | met, core and shifter extracted (stretch) |
+| Average supply current at 1 MS/s | at most 20 | 10.506 | uA | tt | 10.506 | 10.506 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.3341 | V | ss_cold | 4.3341 | 4.3341 | met, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 12.357 | us | ss_cold | 9.3077 | 12.357 | met, core and shifter extracted |
+| Model THD of the test signal | at most -62 | -85.277 | dB | tt | -85.277 | -85.277 | met, core and shifter extracted |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 82.19 | dB | tt | 82.19 | 82.19 | met, core and shifter extracted (stretch) |
 | Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.165 | dB | ff_hot | -55.165 | -55.165 | missed, core and shifter extracted (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 0.00076285 | V | ff_hot | 0.00023137 | 0.00076285 | met, core and shifter extracted |
-| Highest pump output | at most 5.45 | 5.354 | V | ff_hot | 5.354 | 5.354 | met, core and shifter extracted |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4467 | uA | ff_hot | 2.4467 | 2.4467 | met, core and shifter extracted |
+| Highest switch gate voltage while holding | at most 0.2 | 0.00076293 | V | ff_hot | 0.00023102 | 0.00076293 | met, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.353 | V | ff_hot | 5.353 | 5.353 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4492 | uA | ff_hot | 2.4492 | 2.4492 | met, core and shifter extracted |
 | Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.222 | V | ff_hot | 0.222 | 0.222 | met, core and shifter extracted |
-| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.384 | mV | ff_hot | 75.301 | 80.384 | met, core and shifter extracted |
-| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36488 | pC | ff_hot | 0.29314 | 0.36488 | missed, core and shifter extracted |
-| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.37 | ns | ss_cold | 23.73 | 86.37 | met, core and shifter extracted |
+| Largest forward bias of any junction once VDD is up, after a ramp from 0 V with the clock started 10 us later or running | at most 0.3 | 0.568 | V | ff_hot clock_wait=10u ramp=1u | 0.291 | 0.568 | missed, core and shifter extracted |
+| Largest forward bias in the pump once VDD is up, after the same ramps | at most 0.3 | 0.276 | V | ff_hot clock_wait=10u ramp=100u | 0.257 | 0.276 | met, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.394 | mV | ff_hot | 75.277 | 80.394 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36478 | pC | ff_hot | 0.29314 | 0.36478 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.36 | ns | ss_cold | 23.73 | 86.36 | met, core and shifter extracted |
 | Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.13 | ns | ff_hot | 31.13 | 52.64 | met, core and shifter extracted |
 | Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.89 | ns | ss_cold | 6.89 | 20.51 | met, core and shifter extracted |
-| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.6 | met, core and shifter extracted |
-| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -82.721 | dB | ff_hot | -83.906 | -82.721 | met, core and shifter extracted |
+| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.59 | met, core and shifter extracted |
+| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -82.361 | dB | ff_hot | -85.277 | -82.361 | met, core and shifter extracted |
 
 The datasheet (doc/datasheet.rst) gives these figures per corner for an integrator, and doc/crossings.rst gives the crossings of the ranges.
 
@@ -106,7 +108,9 @@ All transients use gear integration at reltol 1e-4. The trapezoidal method stall
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.943 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+
+After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge and keeps its junctions within 0.276 V at ff_hot (powerup testbench). The core's PG still sits over its CT well by up to 0.568 V at the end of the ramp, and after a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI), so power-up stands in `signoff/pending`.
 
 ## Open items
 
