@@ -6,7 +6,7 @@ Power-up from 0 V with the clock held, then clocked
 .param ramp=100u
 .param clock_wait=10u
 
-* Ramp the supply from 0 V with the clock held low; the first CLK rise comes clock_wait after VDD is up
+* Ramp the supply from 0 V with the clock held low, the first CLK rise clock_wait after VDD is up
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vclk_src clk_src 0 pulse(0 {vdd} {ramp + clock_wait} 1n 1n 249n 1u)
 xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
