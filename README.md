@@ -11,7 +11,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit c32116f on 2026-12-25, with an empty HOME, in 37.2 minutes, while three single-threaded runs outside CI shared the machine. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress, the power-up junctions of the whole sampler, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No figure of commit c32116f was rerun at 1e-5, so its THD, settling and millivolt stress figures are not shown converged on this revision. THD at tt moved from -84.42 dB on commit d7fc70a to -85.08 dB here, within the 0.66 dB that the tighter tolerance moved it on commit 340fca1.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit c32116f on 2026-12-25, with an empty HOME, in 37.2 minutes, while three single-threaded runs outside CI shared the machine. A second clean-clone run of commit de5dd6e, which changes only documents, the text of signoff/pending and a comment in the powerup testbench, gave the same values file and ended the same way in 33.3 minutes with the machine otherwise idle. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress, the power-up junctions of the whole sampler, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No figure of commit c32116f was rerun at 1e-5, so its THD, settling and millivolt stress figures are not shown converged on this revision. THD at tt moved from -84.42 dB on commit d7fc70a to -85.08 dB here, within the 0.66 dB that the tighter tolerance moved it on commit 340fca1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
