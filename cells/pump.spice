@@ -282,9 +282,10 @@ cwire_hp hp VSS 2f
 * supply ramp these nodes are otherwise held only by capacitors and junctions.
 * run2 follows nwell2 from the first edge on, so every tie is off however far
 * VPUMP lags through start-up. Its pull-down has its source on kick and its
-* p-well on act, so it lets go with the kick and sees no more than 3.6 V.
-* hn falls at most 0.27 V under VDD, so its tie sits in hn's own n-well and
-* leaves hn no junction in nwell2, over which it rose on a restart.
+* p-well on act, so it lets go with the kick and sees about 3.5 V at ff_hot.
+* From the idle state hn falls 0.12 to 0.26 V under VDD at the first edges
+* (ff_hot and ss_cold), so its tie sits in hn's own n-well and leaves hn no
+* junction in nwell2, over which it rose on a restart.
 XMR2S run2s VDD nwell2 nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while the well idles on VDD, so no current flows
 XMR2D run2 run2 run2s nwell2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twenty times the W/L of the ties on nwell2, wp and wq, the nodes at the well's level, so each passes a twentieth of the current still charging run2
 XMR2N run2 VDD kick act sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since what it leaks drains the well through the diode in a stopped clock

@@ -252,11 +252,11 @@ Special cases
 
 **Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.557 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, while with a 1 us fall no core junction passes 0.192 V (falling testbench on commit 62feba5, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
-**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench on commit c32116f, outside CI), so you should not restart the clock after a stop of tens of milliseconds with this revision.
+**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so you should not restart the clock after a stop of tens of milliseconds with this revision.
 
 **Start-up.** VPUMP settles within 12.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.45 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). From the operating point on, no junction is forward-biased by more than 0.276 V at ff_hot (stress testbench).
 
-Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before, no pump junction is forward-biased by more than 0.276 V at ff_hot once VDD is up (powerup testbench, CI run above). The core does not yet hold its junctions through a power-up: at the end of the ramp PG sits over its CT well by up to 0.568 V after a 1 us ramp and 0.345 V after a 100 us ramp at ff_hot, so the sampler as a whole misses the 0.3 V limit from a power-up. At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI). No supply ramp is yet shown to keep every junction of the sampler within 0.3 V. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
+Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before, no pump junction is forward-biased by more than 0.276 V at ff_hot once VDD is up (powerup testbench, CI run above). The core does not yet hold its junctions through a power-up: at the end of the ramp PG sits over its CT well by up to 0.568 V after a 1 us ramp and 0.345 V after a 100 us ramp at ff_hot, so the sampler as a whole misses the 0.3 V limit from a power-up. At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted). No supply ramp is yet shown to keep every junction of the sampler within 0.3 V. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
 
 Drawn cells
 -----------
@@ -277,8 +277,8 @@ Not met or not run
 - The planted p-well fault moves THD only to about -72 dB, on the model and on the transistors, so model_thd_tt does not catch it.
 - At the crossings (doc/crossings.rst) the junction row fails at three 1.62 V crossings and at ff 1.98 V -40 C (0.33 to 0.39 V), the 1.8 V stress reads 1.981 V at three 1.98 V crossings, and the 5 V stress reaches 5.5001 V at ff 1.98 V 85 C with R and C high. The crossings were run without mismatch samples.
 - A restart after a 40 ms clock stop forward-biases a pump junction by 0.942 V at ff_hot (restart testbench, outside CI).
-- After a supply ramp from 0 V the core's PG sits over its CT well by up to 0.568 V at ff_hot (powerup testbench, CI run above), and after a 1 us ramp at tt and ss_cold the pump's junctions reach 1.08 V (outside CI).
-- The 1.8 V stress reads 1.981 V at ff_hot (1.9805 V across the clock generator's XND1 at the first TRK rise), against 1.98 V.
+- After a supply ramp from 0 V the core's PG sits over its CT well by up to 0.568 V at ff_hot (powerup testbench, CI run above), and after a 1 us ramp at tt and ss_cold the pump's junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI).
+- The 1.8 V stress reads 1.981 V at ff_hot (1.9805 V across the clock generator's XND1 at the first TRK rise, at reltol 1e-4 and not shown converged), against 1.98 V.
 - A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.
 - No figure of this revision was rerun at reltol 1e-5. The thd and settle testbenches were checked at 1e-5 on commit 340fca1, before the pump's fourth round (0.66 dB and less than 1 uV), so the THD, settling and millivolt stress figures above are not shown converged on the final pump.

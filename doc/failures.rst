@@ -309,7 +309,7 @@ Pump left in the state of a supply ramp
 
 Every transient started from the DC operating point, where leakage sets each stage 2 node near VDD and run near 0 V, and the pump's first edge was designed for that state. A supply ramp from 0 V leaves it elsewhere. The stage 2 nodes, held only by capacitors and junctions, sat near 0 V, nwell1 trailed a fast ramp, and run, which had no pull-down, sat near 0.76 V with the stage 1 ties half on. The powerup testbench at ff_hot (every node from 0 V, VDD ramped in 100 us or 1 us with CLK held low, the first CLK rise 10 us after VDD is up or 1 us before, junctions read once VDD is up) gave 0.650, 0.703, 0.320 and 0.922 V on the pump of commit f960ee0 (schematic pump, extracted core and shifter). After the 100 us ramp nwell2 sat 0.47 to 0.50 V under VPUMP for the whole wait.
 
-Every pump node is now tied to VDD until the first edge, directly or through VTAP, VPUMP and flyq. run is an inverter of actb on nwell1, so the stage 1 ties, now strong enough for a 1 us ramp, hold until the first track. nwell1 has a tie of its own and its MIM goes to VDD. The stage 2 ties are gated by run2, which follows nwell2 through a PMOS pair once the kick rises, so they are off however far VPUMP lags through start-up. These attempts failed on the way, each in the powerup testbench at ff_hot unless named otherwise:
+Every pump node is now tied to VDD until the first edge, directly or through VTAP, VPUMP and flyq. run is an inverter of actb on nwell1, so the stage 1 ties, now strong enough for a 1 us ramp, hold until the first track. nwell1 has a tie of its own and its MIM goes to VDD. The stage 2 ties are gated by run2, which follows nwell2 through a PMOS pair once the kick rises, so they are off however far VPUMP lags through start-up. These attempts failed on the way, each in the powerup testbench at ff_hot unless named otherwise, with the pump as a schematic and the core and shifter extracted, outside CI:
 
 - Stage 2 ties gated by a follower of VPUMP. A tie from VDD left nwell2 0.85 V under VDD at the end of a 1 us ramp, and the ties on nodes that start-up lifts a threshold over VPUMP (nwell2, wp, wq, the NMOS gates) conducted.
 - A run2 follower of 0.42 um charged run2 slowly, the ties on hn and gnp drained them, and hn fell 0.53 V under the p-well at the first hold entry. A 4 um follower fixed it.

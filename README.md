@@ -110,7 +110,7 @@ A full-scale fall of the input during track must take at least 1 us. Faster fall
 
 You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
 
-After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge and keeps its junctions within 0.276 V at ff_hot (powerup testbench). The core's PG still sits over its CT well by up to 0.568 V at the end of the ramp, and after a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI), so power-up stands in `signoff/pending`.
+After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge and keeps its junctions within 0.276 V at ff_hot (powerup testbench in the CI run named under Results). The core's PG still sits over its CT well by up to 0.568 V at the end of the ramp, and after a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so power-up stands in `signoff/pending`.
 
 ## Open items
 
