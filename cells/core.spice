@@ -21,13 +21,15 @@ xbg2_p BGH BGN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1 ad=0.24 as
 xbg2_n BGH BGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Start the CB reset once the level shifter has flipped into hold
-* Before the shifter resolves, LSOB sits at VPUMP and holds RST low against the buffer, so no
-* reset pulls CB down while C3 still holds the wrong-way charge of the operating point. In
-* operation LSOB falls before HLDB and rises after it, so the two never fight.
+* RST is a NOR of HLDB and LSOB. Before the shifter resolves, LSOB sits at VPUMP and holds RST
+* low, so no reset pulls CB down while C3 still holds the wrong-way charge of the operating point.
+* The same LSOB turns the pull-up off, so neither that state nor a decayed latch draws current.
 * When a stopped clock lets VPUMP decay until the latch lets go, LSOB rises slowly while the
 * lift PMOS already joins CB to VIN, so RST must fall at a lower LSOB than the one at which
 * LSOB pulls EN low and re-arms the reset.
-xbr_p RST HLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so LSOB takes RST low before it can pull EN low
+xbr_pl RSTP LSOB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while LSOB is high, so the pull-down never fights it
+xcrp RSTP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ holds RSTP, floating in track, against LSOB's rise to VPUMP
+xbr_p RST HLDB RSTP VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so LSOB takes RST low before it can pull EN low
 xbr_n RST HLDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbr_nb RST LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wins against the buffer from about 0.8 V of LSOB
 
@@ -36,10 +38,12 @@ xbr_nb RST LSOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0
 * reset ended. Once DLY has ended the reset, CB can no longer pull EN down: with the clock stopped
 * and VPUMP decayed, the lift PMOS takes CB up to VIN, and a reset armed again would conduct from
 * VIN to VSS.
-* LSOB holds it low until the shifter resolves, and it stays low until VPUMP can turn the lift PMOS off
+* LSOB holds it low, with its pull-up off, until the shifter resolves, and it stays low until VPUMP can turn the lift PMOS off
 * and the reset has charged C3 the right way up, because a kick with C3 short of its charge lifts
 * PG over CT or pulls it below VSS.
-xen_p EN BGN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to CB at about one threshold and to LSOB
+xen_pl ENP LSOB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while LSOB holds EN low
+xcep ENP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ holds ENP, floating in track, against LSOB's rise to VPUMP
+xen_p EN BGN ENP VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to CB at about one threshold
 xen_a EN BGH ENM VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, kicks ENM least when BGH falls
 * The CB device sits at the bottom, so with the lift on and CB at VIN its channel stays at VSS,
 * and the dump of ENM when EN falls kicks DLY rather than CB and the input.

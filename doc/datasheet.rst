@@ -252,9 +252,11 @@ Special cases
 
 **Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.557 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, while with a 1 us fall no core junction passes 0.192 V (falling testbench on commit 62feba5, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
-**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so you should not restart the clock after a stop of tens of milliseconds with this revision.
+**Clock stopped.** With CLK held low the pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. The sampler then draws 0.021 uA from VDD at ff_hot at the end of a 40 ms stop in hold with VIN at 3.5 V (static testbench, extracted core and shifter, outside CI). After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench). After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so you should not restart the clock after a stop of tens of milliseconds with this revision.
 
 **Start-up.** VPUMP settles within 12.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.45 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). From the operating point on, no junction is forward-biased by more than 0.276 V at ff_hot (stress testbench).
+
+With CLK held low after a 10 us supply ramp, the sampler draws 0.018 uA at ff_hot and 0.0012 uA at ss_cold 50 to 60 us after the ramp (static testbench, extracted core and shifter, outside CI). At tt it draws 0.18 uA then, because the ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, and the current falls to 3.8 nA at 1 ms and 0.31 nA at 3 ms as that node leaks down.
 
 Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before, no pump junction is forward-biased by more than 0.276 V at ff_hot once VDD is up (powerup testbench, CI run above). The core does not yet hold its junctions through a power-up: at the end of the ramp PG sits over its CT well by up to 0.568 V after a 1 us ramp and 0.345 V after a 100 us ramp at ff_hot, so the sampler as a whole misses the 0.3 V limit from a power-up. At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted). No supply ramp is yet shown to keep every junction of the sampler within 0.3 V. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
 

@@ -144,3 +144,8 @@ Later findings
      - serious
      - Every pump node tied to VDD until the first edge.
      - powerup_pump_forward (ff_hot)
+   * - P2
+     - With CLK held low and LSO and LSOB both at VPUMP, the core's RST and EN pull-ups fought LSOB, drawing 14.8 uA at ff_hot.
+     - serious
+     - An LSOB-gated PMOS tops each pull-up, with a MIM on its series node.
+     - static_idle, static_stop (ff_hot)

@@ -320,3 +320,12 @@ Every pump node is now tied to VDD until the first edge, directly or through VTA
 - A tie in its own n-well on the node it ties forward-biases whenever that node falls under the tie's source. gnq falls 0.31 V under VDD at the first edge at ff_hot and gnp 0.35 V at ss_cold, so only hn's tie is built that way.
 
 With the final pump the powerup testbench reads at most 0.276 V in the pump at ff_hot over the four cases, and the pump_startup testbench 0.276, 0.232 and 0.262 V at start-up and 0.221, 0.146 and 0.153 V on the restart after 3 ms, at ff_hot, tt and ss_cold (outside CI, schematic pump, extracted core and shifter). Three things are left. In the core, PG rises over its CT well by 0.568 V at the end of a 1 us ramp and 0.345 V at the end of a 100 us ramp, because TON's ramp couples PG up while the precharge NMOS brings CT only to a threshold under VDD, so the powerup row over the whole sampler is not met. The ties' junction leakage, about 4 to 7 pA each at ff_hot, drains nwell2 faster in a stopped clock (3.27 V after 40 ms against 3.76 V before), and the restart after a 40 ms stop now forward-biases gnp over nwell2 by 0.942 V, where gpp read 0.759 V before (restart testbench, ff_hot, outside CI). After a 1 us ramp at tt and ss_cold the clock generator holds PCK low until VDD passes about 1.1 V (tt), the pump takes that for its first track, act is set and the ties let go, and the pump's junctions reach 1.01 to 1.08 V (powerup testbench, outside CI), where the pump before the ties read 0.473 V at tt and 0.219 V at ss_cold. After a 100 us ramp it stays within 0.262 V there.
+
+Supply current with the clock held low
+--------------------------------------
+
+With CLK held low and the level shifter's outputs both at VPUMP (before the first clock after a power-up, and once a stopped clock has let the latch go), the core ran two ratioed fights. LSOB held RST low against its pull-up, which HLDB kept on, and pulled EN low against its pull-up, which BGN kept on. The static testbench (VDD ramped in 10 us with CLK low and VIN at 1.5 V, then 20 clocks and a 40 ms stop in hold at VIN = 3.5 V, the clock buffer on its own supply) read 14.82 uA 50 to 60 us after the ramp and 14.81 uA at the end of the stop at ff_hot (schematic core and shifter). No testbench had read the supply with the clock held low, since the supply row clocks at 1 MS/s and the leak testbench reads only the input.
+
+Each pull-up now has a PMOS gated by LSOB at its top, so RST is a NOR of HLDB and LSOB and EN's pull-up is off while LSOB holds it low. The first cut left the node between each pair floating in track, and LSOB's rise to VPUMP kicked it over VDD. RSTP forward-biased its drain in the VDD well by 0.543 V at ff_hot (stress testbench, extracted core and shifter), and ENP by 0.637 V (powerup testbench, schematic). A 3 um by 3 um MIM now holds each node, and the stress testbench at ff_hot reads 0.276 V again. The static testbench now reads 0.018 uA after the ramp and 0.021 uA at the end of the stop at ff_hot, 0.0012 and 0.00007 uA at ss_cold, and 0.0002 uA at the end of the stop at tt (extracted core and shifter, outside CI).
+
+At tt the current 50 to 60 us after the ramp is still 0.18 uA. It comes from the level shifter, whose latch node lsob_n the ramp leaves near 0.7 V with nothing to drive it before the first clock, so its LSOB output stage conducts. The node leaks down, and the same deck run to 3 ms reads 90 nA at 200 us, 3.8 nA at 1 ms and 0.31 nA at 3 ms (extracted core and shifter, outside CI).

@@ -4,7 +4,7 @@ source layout/draw.tcl
 
 # Channel trunks
 set level 2.5
-foreach net {VSS TRK HLDB BGND BGN BGH DIS RST DLY EN ENM ENS ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
+foreach net {VSS TRK HLDB BGND BGN BGH DIS RSTP RST DLY ENP EN ENM ENS ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
              VIN VOUT BODY GN GM G PGS PG CB CT VDD} {
     trunk $net $level
     set level [expr {$level + $draw::pitch}]
@@ -83,9 +83,10 @@ hook BODY {*}[dict get $well top]
 # Input buffers of the 1.8 V phases, PMOS on VDD
 # Each stands right above its NMOS, which keeps the input trunks short and lightly loaded.
 device xbd_p    p -112   0.84 0.5 1 DIS  TRK  VDD  VDD
-device xbr_p    p -108.5 0.42 1   1 RST  HLDB VDD  VDD
+device xbr_p    p -108.5 0.42 1   1 RST  HLDB RSTP VDD
 device xbg1_p   p -105   0.84 0.5 1 BGN  BGND VDD  VDD
-join_wells -113.2 [expr {$channel_top + 0.61}] -103.8 [expr {$channel_top + 5.3}]
+device xbr_pl   p -101.5 0.42 0.5 1 RSTP LSOB VDD  VDD
+join_wells -113.2 [expr {$channel_top + 0.61}] -100.3 [expr {$channel_top + 5.3}]
 
 # Phase buffers, the CB sense and the TON drivers, PMOS on VDD
 device xbt_pa   p -75.25 3.36 0.5 1 TRKHP DIS VDD  VDD
@@ -95,7 +96,8 @@ device xbg2_p   p -54.25 0.84 0.5 1 BGH  BGN  VDD  VDD
 device xton_pa  p -50.75 4.5  0.5 1 TON  TRKH VDD  VDD
 device xton_pb  p -47.25 1.5  0.5 1 TON  LSOB VDD  VDD
 device xdl_p    p -43.75 0.84 0.5 1 DLY  BGH  VDD  VDD
-device xen_p    p -36.6  0.42 2   1 EN   BGN  VDD  VDD
+device xen_p    p -36.6  0.42 2   1 EN   BGN  ENP  VDD
+device xen_pl   p -78.75 0.42 0.5 1 ENP  LSOB VDD  VDD
 device xdl_x    p -61.25 0.42 2   1 DLY  EN   VDD  VDD
 device xt2_p    p -82.25 0.84 0.5 1 TON2 LSOB VDD  VDD
 device xt2i_p   p -85.75 0.84 0.5 1 TON2B TON2 VDD VDD
@@ -134,6 +136,8 @@ capacitor xct2b -55  2   TON2B VSS
 capacitor xct2m -61  2   T2M VSS
 capacitor xcton -69  6   TON VSS
 capacitor xcthp -77  2   TRKHP VSS
+capacitor xcrp -83.5 3   RSTP VSS
+capacitor xcep -90.5 3   ENP VSS
 
 # Label the ports
 foreach net {VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS} {
