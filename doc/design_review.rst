@@ -149,3 +149,8 @@ Later findings
      - serious
      - An LSOB-gated PMOS tops each pull-up, with a MIM on its series node.
      - static_idle, static_stop (ff_hot)
+   * - P3
+     - At 1.98 V the 1.8 V stress limit equals VDD, and the clock generator's rail-held nodes are kicked 0.1 to 0.5 mV past their rails by neighbouring edges.
+     - minor
+     - Not mended; stress printed to 0.1 mV and read after power-up.
+     - stress_lv, powerup_stress_lv (ff_hot)

@@ -329,3 +329,18 @@ With CLK held low and the level shifter's outputs both at VPUMP (before the firs
 Each pull-up now has a PMOS gated by LSOB at its top, so RST is a NOR of HLDB and LSOB and EN's pull-up is off while LSOB holds it low. The first cut left the node between each pair floating in track, and LSOB's rise to VPUMP kicked it over VDD. RSTP forward-biased its drain in the VDD well by 0.543 V at ff_hot (stress testbench, extracted core and shifter), and ENP by 0.637 V (powerup testbench, schematic). A 3 um by 3 um MIM now holds each node, and the stress testbench at ff_hot reads 0.276 V again. The static testbench now reads 0.018 uA after the ramp and 0.021 uA at the end of the stop at ff_hot, 0.0012 and 0.00007 uA at ss_cold, and 0.0002 uA at the end of the stop at tt (extracted core and shifter, outside CI).
 
 At tt the current 50 to 60 us after the ramp is still 0.18 uA. It comes from the level shifter, whose latch node lsob_n the ramp leaves near 0.7 V with nothing to drive it before the first clock, so its LSOB output stage conducts. The node leaks down, and the same deck run to 3 ms reads 90 nA at 200 us, 3.8 nA at 1 ms and 0.31 nA at 3 ms (extracted core and shifter, outside CI).
+
+1.8 V devices a fraction of a millivolt over VDD
+------------------------------------------------
+
+The stress script printed the 1.8 V stress to the millivolt, so 1.98048 V read as 1.980 and the row as met. It now prints every stress figure to 0.1 mV, and the powerup testbench reads the 1.8 V stress as a row of its own. At ff_hot the worst 1.8 V device reads 1.9805 V in the stress testbench and in the powerup testbench after a 100 us ramp with the clock 10 us later (extracted core and shifter, outside CI).
+
+With the limit equal to VDD at ff_hot, any node that a device holds at a rail and that an edge kicks fails the row. Waveforms of the stress testbench at reltol 1e-4 and 1e-5 showed several such kicks of 0.1 to 0.5 mV: trkn over VDD and under VSS at every TRK edge, through the gate-drain capacitance of the plain inverter on TRK; trkd at trkr's edges; TRK 0.52 mV under VSS when a full-scale input step lands at a CLK rise, since TRK is held low only through the series XN2C and XN2S; p1s 0.11 mV over VDD at every rise of c0; HLDB and BGND by less than 0.11 mV. These attempts were made on the clock generator, each read in the stress testbench at ff_hot with the core and shifter extracted, outside CI:
+
+- The trkn inverter split like the TRK driver, its NMOS on HLDB, with the RC delay kept on trkn. trkn's low level was then set by a divider of the crowbar resistor and XRTD, so trkn sat at 0.5 to 0.7 V for about 100 ns in track, TRK rose 0.84 mV over VDD at the first edge, and the row read 1.9808 V.
+- The end of the clamp window taken from n1. The BGND clamp holds n1 down through XR1B, so the window never ended and HLD never rose.
+- Cascoded clamps on HLD, PCK and BGND. trkn's fall kicked the cascode sources of the HLD and PCK clamps 2.1 and 0.59 mV under VSS, since those outputs are held only through 250 and 100 kohm, and the row read 1.9821 V.
+- XN2C and XN2S widened four and eight times. p1's rise then kicked TRK, held high only through 140 kohm, 0.24 to 0.35 mV over VDD. At four times the width the row read 1.9802 V at reltol 1e-4 and 1.9803 V at 1e-5.
+- Both delay stages split like the TRK driver, only BGND clamped (three NMOS in series, with a cascode on VDD), and a 1.68 um NMOS on n1 holding TRK low beside a widened XNHB. trkn's kicks were gone and trkd's fell to 0.10 mV, and the row read 1.9802 V, moving by 0.003 mV at reltol 1e-5. TRK still fell 0.17 mV under VSS at each track start and rose 0.15 mV at each track end, and p1s still rose 0.11 mV. The supply current at tt rose by 0.30 uA and the stress testbench's worst junction from 0.276 to 0.280 V, and the pump, vgs, leak and model testbenches and the crossings were not run on it. Since it still misses the row, it was not adopted.
+
+The clock generator is unchanged, and stress_lv and powerup_stress_lv stand in signoff/pending. A mend must hold every rail-held node of the clock generator within a few tens of microvolts of its rail through every edge, including the p1s node of the first stage, which needs a second input to the first stage's NMOS.

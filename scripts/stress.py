@@ -204,9 +204,9 @@ def main():
         waves.fail(str(error))
     for key, label in (("lv", "1.8 V device"), ("hv", "5 V device"), ("forward", "junction")):
         print(f"worst {label}: {worst[key][0]:.4f} V, {worst[key][1]}")
-    print(f"lv_max_v = {worst['lv'][0]:.3f}")
-    print(f"hv_max_v = {worst['hv'][0]:.3f}")
-    print(f"forward_max_v = {worst['forward'][0]:.3f}")
+    print(f"lv_max_v = {worst['lv'][0]:.4f}")
+    print(f"hv_max_v = {worst['hv'][0]:.4f}")
+    print(f"forward_max_v = {worst['forward'][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -59,9 +59,26 @@ def test_command_reads_a_window(tmp_path, cases):
     done = run([str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.",
                 "--window", "early", "0", "1e-6", "--window", "late", "1.2e-6", "2e-6"])
     assert done.returncode == 0, done.stderr
-    assert "early_forward_v = 0.000" in done.stdout
-    assert "late_forward_v = 0.450" in done.stdout
-    assert "late_lowest_v = -0.450" in done.stdout
+    assert "early_forward_v = 0.0000" in done.stdout
+    assert "late_forward_v = 0.4500" in done.stdout
+    assert "late_lowest_v = -0.4500" in done.stdout
+    assert "late_lv_max_v = 1.8000" in done.stdout
+
+
+def test_command_prints_no_low_voltage_figure_without_such_a_device(tmp_path, cases):
+    # Only the two 5 V devices, xpump.xhv and xpump.xhn, start with xpump.xh.
+    netlist = (cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1)
+    (tmp_path / "run.sp").write_text(netlist)
+    time = np.linspace(0, 2e-6, 21)
+    vectors = {"time": time, "v(in)": 0 * time, "v(out)": 1.0 + 0 * time, "v(hv)": 3 + 0 * time, "v(vdd)": 1.8 + 0 * time}
+    for node in ("xpump.mid", "xpump.well", "xpump.pw"):
+        vectors[f"v({node})"] = 0 * time + (3.0 if node.endswith("well") else 0.0)
+    write_raw(tmp_path / "pump.raw", vectors)
+    done = run([str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.xh",
+                "--window", "all", "0", "2e-6"])
+    assert done.returncode == 0, done.stderr
+    assert "all_hv_max_v = " in done.stdout
+    assert "lv_max_v" not in done.stdout
 
 
 def test_command_fails_on_missing_raw(tmp_path, cases):
@@ -110,8 +127,8 @@ def test_command_judges_only_after_the_supply_settles(tmp_path, cases):
     write_raw(tmp_path / "ramp.raw", vectors)
     arguments = [str(tmp_path / "ramp.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.",
                  "--window", "powered", "0", "1"]
-    assert "powered_forward_v = 0.600" in run(arguments).stdout
+    assert "powered_forward_v = 0.6000" in run(arguments).stdout
     done = run(arguments + ["--settled", "vdd"])
     assert done.returncode == 0, done.stderr
     assert "vdd settles at 1.0000 us" in done.stdout
-    assert "powered_forward_v = 0.250" in done.stdout
+    assert "powered_forward_v = 0.2500" in done.stdout

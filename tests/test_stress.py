@@ -106,11 +106,12 @@ def run(tmp_path, cases, volts):
                            "--netlist", str(cases / "stress_netlist.spice")], capture_output=True, text=True)
 
 
-def test_command_prints_millivolts(tmp_path, cases):
-    done = run(tmp_path, cases, quiet(vdd=lambda time: np.full_like(time, 1.9804)))
+def test_command_prints_tenths_of_millivolts(tmp_path, cases):
+    # Half a millivolt over 1.98 V must not print as 1.980.
+    done = run(tmp_path, cases, quiet(vdd=lambda time: np.full_like(time, 1.98048)))
     assert done.returncode == 0, done.stderr
-    assert "lv_max_v = 1.980" in done.stdout
-    assert "hv_max_v = 2.100" in done.stdout
+    assert "lv_max_v = 1.9805" in done.stdout
+    assert "hv_max_v = 2.1000" in done.stdout
 
 
 def test_command_fails_on_truncated_raw(cases):
