@@ -18,7 +18,8 @@ rsrc src vin 1k
 xdut vin vout clk vdd 0 sampler
 xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
-.tran 10n 40.052m 0 10u
+* Cap the step at 0.5 us, so the latch letting go in the stop is resolved
+.tran 10n 40.052m 0 0.5u
 
 .control
 set filetype=binary

@@ -20,8 +20,8 @@ rsrc src vin 1k
 xdut vin vout clk vdd 0 sampler
 xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
-* Every node starts at 0 V; the step is capped at 10 us once the clock stops
-.tran 10n 40.08m 0 10u uic
+* Start every node at 0 V, and cap the step at 0.5 us, so the latch letting go in the stop is resolved
+.tran 10n 40.08m 0 0.5u uic
 
 .control
 run

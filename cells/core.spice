@@ -139,6 +139,17 @@ xfb PG G CB BODY sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd
 xpgr PGS LSOB CT CT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PG follows CT's fall within 0.1 V, and its well stays small
 xpgs PG G PGS CT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Tie PG to CT from power-up until the first reset has run
+* TON's rise with VDD lifts PG through C4, while the precharge brings CT up only slowly and to
+* a threshold under LSO. PGE, the inverse of EN, holds the tie on until EN rises in the first hold.
+* PGE must rise slowly when a decayed latch lets EN fall, because its edge couples through CT
+* and C3 into the input, which the lift PMOS then joins to CB. Its MIM to VDD lifts it with a
+* supply ramp instead.
+xpe_p PGE EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, PGE rises over about 400 ns
+xpe_n PGE EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcpe PGE VDD sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ about ten times PGE's load to ground
+xpge PG PGE CT VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while CT is a threshold under PGE, off from the first hold
+
 * Discharge G through a cascode on VDD
 * TON in the stack holds the discharge until the kick has turned the gate PMOS off, so G is
 * never pulled down against C3. DIS still ends it before TON falls at the start of track.

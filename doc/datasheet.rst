@@ -258,12 +258,12 @@ Special cases
 
 With CLK held low after a 10 us supply ramp, the sampler draws 0.018 uA at ff_hot and 0.0012 uA at ss_cold 50 to 60 us after the ramp (static testbench, extracted core and shifter, outside CI). At tt it draws 0.18 uA then, because the ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, and the current falls to 3.8 nA at 1 ms and 0.31 nA at 3 ms as that node leaks down.
 
-Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before, no pump junction is forward-biased by more than 0.276 V at ff_hot once VDD is up (powerup testbench, CI run above). The core does not yet hold its junctions through a power-up: at the end of the ramp PG sits over its CT well by up to 0.568 V after a 1 us ramp and 0.345 V after a 100 us ramp at ff_hot, so the sampler as a whole misses the 0.3 V limit from a power-up. At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted). No supply ramp is yet shown to keep every junction of the sampler within 0.3 V. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
+Until the first clock edge the pump ties each of its nodes to VDD, so at ff_hot it starts after a power-up as it does from the operating point. Until the first reset has run, an NMOS in the core joins the gate PMOS's gate PG to its well CT, which TON's rise with the supply would otherwise leave up to 0.568 V apart. After VDD ramps from 0 V in 1 us or 100 us, with the first CLK rise 10 us after VDD is up or 1 us before and VIN at 0 V or 3.5 V, no junction of the sampler is forward-biased by more than 0.289 V at ff_hot once VDD is up, and no pump junction by more than 0.276 V (powerup testbench, extracted core and shifter, outside CI). At tt and ss_cold the pump stays within 0.262 V after a 100 us ramp, but after a 1 us ramp the clock generator holds PCK low until VDD passes about 1.1 V, the pump takes that for its first track, and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted). A 1 us supply ramp is therefore shown safe at ff_hot only. At 1.62 V and -40 C some junctions still reach 0.33 to 0.39 V (doc/crossings.rst).
 
 Drawn cells
 -----------
 
-The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`) from the kit's device generators, DRC clean and LVS matched in the CI run above. The core takes 17,930 um2 (boost capacitor, hold-side MIMs and the deep n-wells included) and the shifter 576.6 um2. The clock generator, pump and hold capacitor are not drawn; they are simulated from their schematics with estimated wire loads.
+The core and the level shifter are drawn by Magic scripts (`layout/core.tcl`, `layout/shifter.tcl`) from the kit's device generators, DRC clean and LVS matched in the CI run above. The core takes 18,401 um2 (boost capacitor, hold-side MIMs and the deep n-wells included) and the shifter 576.6 um2. The clock generator, pump and hold capacitor are not drawn; they are simulated from their schematics with estimated wire loads.
 
 .. image:: plots/core_layout.png
    :width: 600
@@ -279,7 +279,7 @@ Not met or not run
 - The planted p-well fault moves THD only to about -72 dB, on the model and on the transistors, so model_thd_tt does not catch it.
 - At the crossings (doc/crossings.rst) the junction row fails at three 1.62 V crossings and at ff 1.98 V -40 C (0.33 to 0.39 V), the 1.8 V stress reads 1.981 V at three 1.98 V crossings, and the 5 V stress reaches 5.5001 V at ff 1.98 V 85 C with R and C high. The crossings were run without mismatch samples.
 - A restart after a 40 ms clock stop forward-biases a pump junction by 0.942 V at ff_hot (restart testbench, outside CI).
-- After a supply ramp from 0 V the core's PG sits over its CT well by up to 0.568 V at ff_hot (powerup testbench, CI run above), and after a 1 us ramp at tt and ss_cold the pump's junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI).
+- After a 1 us supply ramp at tt and ss_cold the pump's junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI).
 - The 1.8 V stress reads 1.981 V at ff_hot (1.9805 V across the clock generator's XND1 at the first TRK rise, at reltol 1e-4 and not shown converged), against 1.98 V.
 - A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.

@@ -154,3 +154,8 @@ Later findings
      - minor
      - Not mended; stress printed to 0.1 mV and read after power-up.
      - stress_lv, powerup_stress_lv (ff_hot)
+   * - P4
+     - After a supply ramp TON lifts PG through C4 while the precharge brings CT only to a threshold under LSO, so PG sits 0.568 V over CT at ff_hot.
+     - serious
+     - An NMOS joins PG and CT until the first reset, gated by a slow inverse of EN.
+     - powerup_forward (ff_hot, two ramps, clock running or later, VIN 0 or 3.5 V)

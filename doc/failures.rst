@@ -344,3 +344,14 @@ With the limit equal to VDD at ff_hot, any node that a device holds at a rail an
 - Both delay stages split like the TRK driver, only BGND clamped (three NMOS in series, with a cascode on VDD), and a 1.68 um NMOS on n1 holding TRK low beside a widened XNHB. trkn's kicks were gone and trkd's fell to 0.10 mV, and the row read 1.9802 V, moving by 0.003 mV at reltol 1e-5. TRK still fell 0.17 mV under VSS at each track start and rose 0.15 mV at each track end, and p1s still rose 0.11 mV. The supply current at tt rose by 0.30 uA and the stress testbench's worst junction from 0.276 to 0.280 V, and the pump, vgs, leak and model testbenches and the crossings were not run on it. Since it still misses the row, it was not adopted.
 
 The clock generator is unchanged, and stress_lv and powerup_stress_lv stand in signoff/pending. A mend must hold every rail-held node of the clock generator within a few tens of microvolts of its rail through every edge, including the p1s node of the first stage, which needs a second input to the first stage's NMOS.
+
+PG over CT after a supply ramp
+------------------------------
+
+TON and TON2 rise with VDD and couple PG up through C4, while CT is charged only through the precharge NMOS, which is slow against C3 and brings CT no higher than a threshold under LSO. Until the first hold nothing holds PG at or under CT, so the p+ drains of the PG reset pair in CT's well conducted. At ff_hot PG sat 0.568 V over CT when VDD reached 1.98 V after a 1 us ramp and 0.345 V after a 100 us ramp (powerup testbench, extracted core and shifter).
+
+An NMOS in the substrate now joins PG and CT while its gate is high. It conducts only while the lower of the two sits a threshold under its gate, so it is off through track, where CT is boosted, and in a normal hold, where PG and CT sit at VDD. Its gate, PGE, is the inverse of EN, which is low from power-up until the first reset has run, and again once a stopped clock has let the latch go.
+
+The first cut took its gate from ENB. The leak testbench at ff_hot then read 768 nA. Its 10 us step cap let one 0.6 us step cross the moment the latch lets go, and EN fell while RST was still high, so the reset conducted from the input. The same deck at a 0.2 us cap showed the designed order, RST falling before EN, and a 126 nA peak, which is 6.6 fC of displacement current as ENB rose in 70 ns. ENB's trunk had been stretched across the input, CB and CT stubs to reach the new device. A local inverter with a short trunk still coupled 3.6 fF into CT and PG and read 183 nA, and one with a 32 fF load read 84 nA. PGE now rises through an 8 um long PMOS into a 128 fF MIM to VDD, over about 400 ns, and the MIM lifts it with a supply ramp. The leak, restart and static testbenches now cap the step at 0.5 us.
+
+After ramps of 1 us and 100 us, with the clock running or started 10 us later and VIN at 0 V or 3.5 V, no junction of the sampler now passes 0.289 V once VDD is up at ff_hot, and the pump stays within 0.276 V (powerup testbench, extracted core and shifter, outside CI). The worst junction is the feedback NMOS's p-well over PG early in the second track, at 0.282 to 0.289 V. The peak input current in the leak testbench rose from 10.1 to 30.0 nA, the displacement of PGE's and DLY's edges when the latch lets go at about 19 ms.

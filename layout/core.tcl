@@ -4,7 +4,7 @@ source layout/draw.tcl
 
 # Channel trunks
 set level 2.5
-foreach net {VSS TRK HLDB BGND BGN BGH DIS RSTP RST DLY ENP EN ENM ENS ENB TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
+foreach net {VSS TRK HLDB BGND BGN BGH DIS RSTP RST DLY ENP EN ENM ENS ENB PGE TRKHP TONM TON2 T2M TON2B CBN CBM TRKH TON LSOB LSO
              VIN VOUT BODY GN GM G PGS PG CB CT VDD} {
     trunk $net $level
     set level [expr {$level + $draw::pitch}]
@@ -69,9 +69,11 @@ device xgd_s    n  18.5 4    0.5  1 GM   DIS  GN  VSS
 device xgd_c    n  22   4    0.5  1 G    VDD  GM  VSS
 device xgd_t    n  25.5 4    0.5  1 GN   TON  VSS VSS
 
-# Precharge and the second body ground, NMOS on the substrate
+# Precharge, second body ground and PG tie, NMOS on the substrate
 device xpre     n  31   0.42 2    1 VDD  LSO  CT  VSS
 device xbgl     n  37.5 1    0.5  1 BODY LSO  VSS VSS
+device xpge     n  34.5 0.42 0.5  1 PG   PGE  CT  VSS
+device xpe_n    n  41.5 0.42 0.5  1 PGE  EN   VSS VSS
 
 # Switch, body tie and feedback NMOS in one deep n-well on BODY
 device xfb      n  49   0.42 1    1 PG   G    CB   BODY
@@ -103,6 +105,9 @@ device xt2_p    p -82.25 0.84 0.5 1 TON2 LSOB VDD  VDD
 device xt2i_p   p -85.75 0.84 0.5 1 TON2B TON2 VDD VDD
 device xt2_k    p -89.25 0.84 0.5 1 TON2 TON2B VDD VDD
 join_wells -91 [expr {$channel_top + 0.61}] -34.1 [expr {$channel_top + 7.2}]
+
+# Slow gate driver of the PG tie, PMOS on VDD
+device xpe_p    p -15    0.42 8   1 PGE  EN   VDD  VDD
 
 # Lift PMOS, well on VIN
 device xlift_p  p   9.75 4    0.5 1 CB   LSO  VIN VIN
@@ -138,6 +143,7 @@ capacitor xcton -69  6   TON VSS
 capacitor xcthp -77  2   TRKHP VSS
 capacitor xcrp -83.5 3   RSTP VSS
 capacitor xcep -90.5 3   ENP VSS
+capacitor xcpe -100  8   PGE VDD
 
 # Label the ports
 foreach net {VIN VOUT TRK HLDB BGND LSO LSOB VDD VSS} {
