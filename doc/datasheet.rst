@@ -209,7 +209,7 @@ The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run
      - 82.19
      - not run
      - at least 62 (stretch)
-     - model
+     - model, which overstates the circuit's SNDR (see Model)
 
 .. image:: plots/spectrum_tt.png
    :width: 500
@@ -240,7 +240,7 @@ Model
 
 Its parameters come from block runs that it makes at each corner through the sign-off netlist (extracted core and shifter): a staircase of 69 DC levels from 0.1 to 3.5 V gives the static error e(x) after BGND has risen, and the gate and body voltages at the end of each track; a DC run of the switch's own devices at those voltages gives R_on(x); an AC run of the held node gives C_hold; a hold-mode run with a full-scale 476.5625 kHz input gives the feedthrough a. The noise n is kT/C from C_hold, with a fixed seed. A `.noise` run of the track network is printed beside it as an estimate from .noise; the kit's fully-on g5v0d10v5 can make that figure read low.
 
-At tt the model gives -85.28 dB against the transistors' -85.08 dB, 0.19 dB apart, and 82.2 dB of SNDR at 476.5625 kHz. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.3 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -83.29 dB at ss_cold and -82.36 dB at ff_hot, against -82.71 and -82.77 dB on the transistors.
+At tt the model gives -85.28 dB against the transistors' -85.08 dB, 0.19 dB apart, and 82.2 dB of SNDR at 476.5625 kHz. The model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR. Its parameters at tt were an on-resistance of 153 to 176 ohm over the input range, 2.54 pF on the held node, feedthrough of -56.3 dB and a kT/C noise of 40.4 uV rms (an estimate; .noise gave 39.1 uV). Its THD was -83.29 dB at ss_cold and -82.36 dB at ff_hot, against -82.71 and -82.77 dB on the transistors.
 
 .. image:: plots/held_error.png
    :width: 500

@@ -159,3 +159,8 @@ Later findings
      - serious
      - An NMOS joins PG and CT until the first reset, gated by a slow inverse of EN.
      - powerup_forward (ff_hot, two ramps, clock running or later, VIN 0 or 3.5 V)
+   * - P5
+     - The model fixes the sampling instant, so its SNDR at 476.5625 kHz (82.2 dB) overstates the transistors, whose distortion there is much larger.
+     - minor
+     - The documents say so beside the figure.
+     - model_sndr (stretch), read with that caveat

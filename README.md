@@ -29,7 +29,7 @@ The table below is the specification table of the `signoff run signoff/sampler.t
 | Pump output while the level shifter switches | at least 4.2 | 4.3341 | V | ss_cold | 4.3341 | 4.3341 | met, core and shifter extracted |
 | Pump start-up, from the first clock edge | at most 20 | 12.357 | us | ss_cold | 9.3077 | 12.357 | met, core and shifter extracted |
 | Model THD of the test signal | at most -62 | -85.277 | dB | tt | -85.277 | -85.277 | met, core and shifter extracted |
-| Model SNDR at 476.5625 kHz, long record | at least 62 | 82.19 | dB | tt | 82.19 | 82.19 | met, core and shifter extracted (stretch) |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 82.19 | dB | tt | 82.19 | 82.19 | met, core and shifter extracted (stretch); the model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR |
 | Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.165 | dB | ff_hot | -55.165 | -55.165 | missed, core and shifter extracted (stretch) |
 | Highest switch gate voltage while holding | at most 0.2 | 0.00076293 | V | ff_hot | 0.00023102 | 0.00076293 | met, core and shifter extracted |
 | Highest pump output | at most 5.45 | 5.353 | V | ff_hot | 5.353 | 5.353 | met, core and shifter extracted |
