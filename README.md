@@ -11,39 +11,42 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit c32116f on 2026-12-25, with an empty HOME, in 37.2 minutes, while three single-threaded runs outside CI shared the machine. A second clean-clone run of commit de5dd6e, which changes only documents, the text of signoff/pending and a comment in the powerup testbench, gave the same values file and ended the same way in 33.3 minutes with the machine otherwise idle. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress, the power-up junctions of the whole sampler, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No figure of commit c32116f was rerun at 1e-5, so its THD, settling and millivolt stress figures are not shown converged on this revision. THD at tt moved from -84.42 dB on commit d7fc70a to -85.08 dB here, within the 0.66 dB that the tighter tolerance moved it on commit 340fca1.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit a4f26ad on 2026-12-25, with an empty HOME, in 22.3 minutes on an otherwise idle machine. Later commits change only documents and plots. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No THD or settling figure of commit a4f26ad was rerun at 1e-5, so those figures are not shown converged on this revision. THD moved from -85.08 dB on commit c32116f to -84.26 dB here at tt, and from -82.77 to -80.79 dB at ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -82.712 | dB | ss_cold | -85.083 | -82.712 | met, core and shifter extracted |
-| THD of the held samples at typical | at most -62 | -85.083 | dB | tt | -85.083 | -85.083 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.4416 | V | ss_cold | 1.4416 | 1.4416 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4409 | V | ss_cold sample 7 | 1.4409 | 1.4423 | met, core and shifter extracted |
-| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8738 |  | ff_hot | 0.8738 | 0.8957 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.981 | V | ff_hot | 1.981 | 1.981 | missed, core and shifter extracted |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.4 | V | ff_hot | 5.4 | 5.4 | met, core and shifter extracted |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -80.786 | dB | ff_hot | -84.262 | -80.786 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -84.262 | dB | tt | -84.262 | -84.262 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.431 | V | ss_cold | 1.431 | 1.431 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4305 | V | ss_cold sample 5 | 1.4305 | 1.4316 | met, core and shifter extracted |
+| Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8676 |  | ff_hot | 0.8676 | 0.8901 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.9805 | V | ff_hot | 1.9805 | 1.9805 | missed, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.3545 | V | ff_hot | 5.3545 | 5.3545 | met, core and shifter extracted |
 | Largest forward bias of any junction | at most 0.3 | 0.276 | V | ff_hot | 0.276 | 0.276 | met, core and shifter extracted |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 17.026 | nA | ff_hot | 17.026 | 17.026 | met, core and shifter extracted |
-| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.275 | mV | ss_cold | 0.275 | 0.275 | met, core and shifter extracted |
-| Average supply current at 1 MS/s | at most 20 | 10.506 | uA | tt | 10.506 | 10.506 | met, core and shifter extracted |
-| Pump output while the level shifter switches | at least 4.2 | 4.3341 | V | ss_cold | 4.3341 | 4.3341 | met, core and shifter extracted |
-| Pump start-up, from the first clock edge | at most 20 | 12.357 | us | ss_cold | 9.3077 | 12.357 | met, core and shifter extracted |
-| Model THD of the test signal | at most -62 | -85.277 | dB | tt | -85.277 | -85.277 | met, core and shifter extracted |
-| Model SNDR at 476.5625 kHz, long record | at least 62 | 82.19 | dB | tt | 82.19 | 82.19 | met, core and shifter extracted (stretch); the model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR |
-| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -55.165 | dB | ff_hot | -55.165 | -55.165 | missed, core and shifter extracted (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 0.00076293 | V | ff_hot | 0.00023102 | 0.00076293 | met, core and shifter extracted |
-| Highest pump output | at most 5.45 | 5.353 | V | ff_hot | 5.353 | 5.353 | met, core and shifter extracted |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4492 | uA | ff_hot | 2.4492 | 2.4492 | met, core and shifter extracted |
-| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.222 | V | ff_hot | 0.222 | 0.222 | met, core and shifter extracted |
-| Largest forward bias of any junction once VDD is up, after a ramp from 0 V with the clock started 10 us later or running | at most 0.3 | 0.568 | V | ff_hot clock_wait=10u ramp=1u | 0.291 | 0.568 | missed, core and shifter extracted |
-| Largest forward bias in the pump once VDD is up, after the same ramps | at most 0.3 | 0.276 | V | ff_hot clock_wait=10u ramp=100u | 0.257 | 0.276 | met, core and shifter extracted |
-| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.394 | mV | ff_hot | 75.277 | 80.394 | met, core and shifter extracted |
-| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36478 | pC | ff_hot | 0.29314 | 0.36478 | missed, core and shifter extracted |
-| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.36 | ns | ss_cold | 23.73 | 86.36 | met, core and shifter extracted |
-| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.13 | ns | ff_hot | 31.13 | 52.64 | met, core and shifter extracted |
-| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.89 | ns | ss_cold | 6.89 | 20.51 | met, core and shifter extracted |
-| Rise of BGND after the switch gate has fallen | at least 5 | 21.06 | ns | ff_hot | 21.06 | 30.59 | met, core and shifter extracted |
-| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -82.361 | dB | ff_hot | -85.277 | -82.361 | met, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 30.026 | nA | ff_hot | 30.026 | 30.026 | met, core and shifter extracted |
+| Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.287 | mV | ss_cold | 0.287 | 0.287 | met, core and shifter extracted |
+| Average supply current at 1 MS/s | at most 20 | 10.824 | uA | tt | 10.824 | 10.824 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.3022 | V | ss_cold | 4.3022 | 4.3022 | met, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 14.366 | us | ss_cold | 9.3076 | 14.366 | met, core and shifter extracted |
+| Model THD of the test signal | at most -62 | -84.593 | dB | tt | -84.593 | -84.593 | met, core and shifter extracted |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.57 | dB | tt | 81.57 | 81.57 | met, core and shifter extracted (stretch); the model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR |
+| Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -54.89 | dB | ff_hot | -54.89 | -54.89 | missed, core and shifter extracted (stretch) |
+| Highest switch gate voltage while holding | at most 0.2 | 0.00078305 | V | ff_hot | 0.00025415 | 0.00078305 | met, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.3213 | V | ff_hot | 5.3213 | 5.3213 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4923 | uA | ff_hot | 2.4923 | 2.4923 | met, core and shifter extracted |
+| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.2118 | V | ff_hot | 0.2118 | 0.2118 | met, core and shifter extracted |
+| Largest forward bias of any junction once VDD is up, after a ramp from 0 V with the clock started 10 us later or running, the input at 0 V or 3.5 V | at most 0.3 | 0.2882 | V | ff_hot clock_wait=-1u ramp=1u vin=0 | 0.2567 | 0.2882 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 1.8 V device once VDD is up, after the same ramps | at most 1.98 | 1.9805 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 1.9804 | 1.9805 | missed, core and shifter extracted |
+| Largest forward bias in the pump once VDD is up, after the same ramps | at most 0.3 | 0.276 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 0.2567 | 0.276 | met, core and shifter extracted |
+| VDD current with CLK held low after a power-up, before the first clock | at most 0.1 | 0.018879 | uA | ff_hot | 0.018879 | 0.018879 | met, core and shifter extracted |
+| VDD current at the end of a 40 ms stop in hold with the input at 3.5 V | at most 0.1 | 0.021339 | uA | ff_hot | 0.021339 | 0.021339 | met, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.725 | mV | ff_hot | 75.475 | 80.725 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36954 | pC | ff_hot | 0.29805 | 0.36954 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.22 | ns | ss_cold | 23.74 | 86.22 | met, core and shifter extracted |
+| Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.18 | ns | ff_hot | 31.18 | 52.7 | met, core and shifter extracted |
+| Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.95 | ns | ss_cold | 6.95 | 20.54 | met, core and shifter extracted |
+| Rise of BGND after the switch gate has fallen | at least 5 | 21.08 | ns | ff_hot | 21.08 | 30.78 | met, core and shifter extracted |
+| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -81.579 | dB | ff_hot | -84.593 | -81.579 | met, core and shifter extracted |
 
 The datasheet (doc/datasheet.rst) gives these figures per corner for an integrator, and doc/crossings.rst gives the crossings of the ranges.
 
@@ -83,7 +86,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Testbenches
 
-The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. The powerup testbench ramps the supply itself, so its clock comes from a kit buffer on VDD instead. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`).
+The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. The powerup testbench ramps the supply itself, so its clock comes from a kit buffer on VDD instead. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`, printed to 0.1 mV).
 
 | Testbench | Stimulus | Figures |
 |---|---|---|
@@ -91,27 +94,28 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | vgs | staircase 0 to 3.5 V, one level a sample, read at the end of each track | vgs_min_v, boost_ratio_min |
 | stress | 3.5 V from the first clock edge, full-scale steps both ways at track edges, then the sine | lv_max_v, hv_max_v, forward_max_v, iin_startup_ua |
 | leak | 0 V sampled, input to 3.5 V, CLK held low for 40 ms while VPUMP decays | iin_na (the peak), iin_mean_na |
+| static | every node from 0 V, VDD ramped in 10 us with CLK held low and VIN at 1.5 V, 20 clocks from 60 us, VIN stepped to 3.5 V in hold, then CLK held low for 40 ms; the clock buffer on its own supply | idle_ua (VDD current 50 to 60 us), stop_ua (the last millisecond of the stop) |
 | settle | 0 V sampled, step to 3.5 V in hold | error_mv at the next CLK fall |
 | pump | whole circuit from the first clock edge | vpump_min_v, vpump_max_v, settle_us |
 | feedthrough | 476.5625 kHz full-scale sine in hold | feedthrough_db |
 | pump_startup | whole circuit from t = 0, 20 clocks, 3 ms in hold, 10 more clocks; the pump's junctions read by `junction_windows.py` | startup_forward_v, restart_forward_v, their lowest nodes and 5 V stress |
-| powerup | every node from 0 V, VDD ramped from 0 in 100 us or 1 us with CLK held low and driven by a kit `sky130_fd_sc_hd__buf_2` on VDD, the first CLK rise 10 us after VDD is up or 1 us before; every junction read by `junction_windows.py` from the moment VDD has settled | powered_forward_v (the whole sampler), pump_forward_v (the pump alone), their lowest nodes and 5 V stress |
+| powerup | every node from 0 V, VDD ramped from 0 in 100 us or 1 us with CLK held low and driven by a kit `sky130_fd_sc_hd__buf_2` on VDD, the first CLK rise 10 us after VDD is up or 1 us before, VIN at 0 V or 3.5 V; every junction and device read by `junction_windows.py` from the moment VDD has settled | powered_forward_v and powered_lv_max_v (the whole sampler), pump_forward_v (the pump alone), their lowest nodes and 5 V stress |
 | shifter_output | full-scale steps in hold and at track starts, VPUMP through an ammeter | lso_over_vpump_mv, q_track_pc, q_hold_pc, the TRK to LSO delays |
 | clkgen | input at 3.5 V, phases read after 20 us | gap_hold_ns, gap_track_ns, bgnd_wait_ns, gate_delay_ns |
 | falling | full-scale falls in mid-track of 1 ns, 10 ns, 100 ns and 1 us, read by `junction_windows.py` | fall_*_forward_v (run outside CI, as no row uses it) |
 | restart | 0 V sampled, input to 3.5 V, CLK held low for 40 ms, then 30 more clocks; every junction read by `junction_windows.py` | iin_stop_na, restart_error_mv, stop_forward_v, restart_forward_v (run outside CI, as no row uses it) |
 | model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
-All transients use gear integration at reltol 1e-4. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
+All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.942 V at ff_hot (restart testbench, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot (static testbench in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms, extracted core and shifter, outside CI). That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.941 V at ff_hot (restart testbench on commit 66fa4f8, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
 
-After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge and keeps its junctions within 0.276 V at ff_hot (powerup testbench in the CI run named under Results). The core's PG still sits over its CT well by up to 0.568 V at the end of the ramp, and after a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so power-up stands in `signoff/pending`.
+After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge, and the core joins the gate PMOS's gate to its well until its first reset, so at ff_hot no junction passes 0.3 V once VDD is up, with the clock running through the ramp or started 10 us later and VIN at 0 V or 3.5 V (powerup testbench in the CI run named under Results). After a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so that case stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the core's PG over its CT well at the end of a supply ramp, the 1.8 V stress of the clock generator's first TRK edge, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the 1.8 V stress of the clock generator from the operating point and after a power-up, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, the pump after a fast supply ramp at tt and ss_cold, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
