@@ -86,7 +86,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Testbenches
 
-The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. The powerup testbench ramps the supply itself, so its clock comes from a kit buffer on VDD instead. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`, printed to 0.1 mV).
+The testbenches in `benches/` are plain ngspice decks that drive the whole circuit through a 1 kohm source, clock it through 1 kohm with 1 ns edges, load VOUT with a 0.5 pF kit MIM, and clock for 20 us before they measure. The powerup and static testbenches ramp the supply themselves, so their clock comes from a kit buffer instead, on VDD in powerup and on a supply of its own in static, so that static reads the sampler's current alone. Measurements that ngspice cannot make itself are Python scripts in `scripts/`, run as each bench's post step: the spectrum of the held samples (`held_thd.py`), the gate drive over a staircase (`gate_drive.py`) and the device stress over every terminal pair and junction of the flattened netlist (`stress.py`, printed to 0.1 mV).
 
 | Testbench | Stimulus | Figures |
 |---|---|---|
@@ -112,7 +112,7 @@ All transients use gear integration at reltol 1e-4. The leak, static and restart
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot (static testbench in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms, extracted core and shifter, outside CI). That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.941 V at ff_hot (restart testbench on commit 66fa4f8, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot (static testbench in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI). That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.941 V at ff_hot (restart testbench on commit 66fa4f8, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
 
 After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge, and the core joins the gate PMOS's gate to its well until its first reset, so at ff_hot no junction passes 0.3 V once VDD is up, with the clock running through the ramp or started 10 us later and VIN at 0 V or 3.5 V (powerup testbench in the CI run named under Results). After a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so that case stands in `signoff/pending`.
 
