@@ -19,7 +19,7 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 * Cap the step at 0.5 us, so the latch letting go in the stop is resolved
 * At a 10 us cap one 0.6 us step across it left EN low while RST was still high, a reset that
-* the same deck at 0.2 us does not show.
+* the restart testbench, which stops the clock the same way, does not show at a 0.2 us cap.
 .save v(vin) i(vsrc) v(xdut.vpump) v(xdut.lso) v(xdut.boot) v(xdut.xcore.cb) v(xdut.xcore.ct)
 .tran 10n 40m 0 0.5u
 

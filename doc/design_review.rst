@@ -43,8 +43,8 @@ Findings
    * - R6
      - The 1.8 V stress row has no margin at 1.98 V, so Miller feedthrough of a few millivolts fails it.
      - serious
-     - Every gate of a 5 V device is driven by a small g5v0d10v5 inverter on VDD inside its own block, and the clock generator slows CLK with a kit RC and keeps its internal edges near 10 ns. Stress figures are printed to the nearest millivolt.
-     - stress_lv (stress bench, ff_hot)
+     - Every gate of a 5 V device is driven by a small g5v0d10v5 inverter on VDD inside its own block, and the clock generator slows CLK with a kit RC and keeps its internal edges near 10 ns. Stress figures are printed to 0.1 mV. Still missed at 1.9805 V after five recorded attempts (see P3).
+     - stress_lv (stress bench, ff_hot), powerup_stress_lv (powerup bench, ff_hot)
    * - R7
      - At start-up with the input at 3.5 V, the lift PMOS is on and the bottom-plate reset grounds CB, so the input draws milliamps.
      - minor

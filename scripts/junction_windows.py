@@ -76,14 +76,14 @@ def main():
         print(f"{name}: worst junction {worst['forward'][0]:.4f} V, {worst['forward'][1]}")
         print(f"{name}: lowest node {low[0]:.4f} V, {low[1]}")
         print(f"{name}: worst 5 V device {worst['hv'][0]:.4f} V, {worst['hv'][1]}")
+        # A block with no 1.8 V device, such as the pump, gets no 1.8 V figure
         if np.isfinite(worst["lv"][0]):
             print(f"{name}: worst 1.8 V device {worst['lv'][0]:.4f} V, {worst['lv'][1]}")
     for name, worst, low in results:
-        print(f"{name}_forward_v = {worst['forward'][0]:.4f}")
-        print(f"{name}_lowest_v = {low[0]:.4f}")
-        print(f"{name}_hv_max_v = {worst['hv'][0]:.4f}")
-        if np.isfinite(worst["lv"][0]):
-            print(f"{name}_lv_max_v = {worst['lv'][0]:.4f}")
+        figures = {"forward": worst["forward"][0], "lowest": low[0], "hv_max": worst["hv"][0], "lv_max": worst["lv"][0]}
+        for figure, value in figures.items():
+            if np.isfinite(value):
+                print(f"{name}_{figure}_v = {value:.4f}")
 
 
 if __name__ == "__main__":

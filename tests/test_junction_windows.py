@@ -46,18 +46,21 @@ def run(arguments):
                           capture_output=True, text=True)
 
 
-def test_command_reads_a_window(tmp_path, cases):
-    # The stress case's HV NMOS xdut.xhn has its p-well on xdut.pw and its source on out.
-    netlist = (cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1)
-    (tmp_path / "run.sp").write_text(netlist)
+def pump_case(tmp_path, cases, out):
+    """The stress case as a block named xpump, with out given as a function of time."""
+    (tmp_path / "run.sp").write_text((cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1))
     time = np.linspace(0, 2e-6, 21)
-    vectors = {"time": time, "v(in)": 0 * time, "v(out)": np.where(time > 1.5e-6, -0.45, 1.0),
-               "v(hv)": 3 + 0 * time, "v(vdd)": 1.8 + 0 * time}
+    vectors = {"time": time, "v(in)": 0 * time, "v(out)": out(time), "v(hv)": 3 + 0 * time, "v(vdd)": 1.8 + 0 * time}
     for node in ("xpump.mid", "xpump.well", "xpump.pw"):
         vectors[f"v({node})"] = 0 * time + (3.0 if node.endswith("well") else 0.0)
     write_raw(tmp_path / "pump.raw", vectors)
-    done = run([str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.",
-                "--window", "early", "0", "1e-6", "--window", "late", "1.2e-6", "2e-6"])
+    return [str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp")]
+
+
+def test_command_reads_a_window(tmp_path, cases):
+    # The stress case's HV NMOS xdut.xhn has its p-well on xdut.pw and its source on out.
+    files = pump_case(tmp_path, cases, lambda time: np.where(time > 1.5e-6, -0.45, 1.0))
+    done = run(files + ["--within", "xpump.", "--window", "early", "0", "1e-6", "--window", "late", "1.2e-6", "2e-6"])
     assert done.returncode == 0, done.stderr
     assert "early_forward_v = 0.0000" in done.stdout
     assert "late_forward_v = 0.4500" in done.stdout
@@ -67,15 +70,8 @@ def test_command_reads_a_window(tmp_path, cases):
 
 def test_command_prints_no_low_voltage_figure_without_such_a_device(tmp_path, cases):
     # Only the two 5 V devices, xpump.xhv and xpump.xhn, start with xpump.xh.
-    netlist = (cases / "stress_netlist.spice").read_text().replace("xdut ", "xpump ", 1)
-    (tmp_path / "run.sp").write_text(netlist)
-    time = np.linspace(0, 2e-6, 21)
-    vectors = {"time": time, "v(in)": 0 * time, "v(out)": 1.0 + 0 * time, "v(hv)": 3 + 0 * time, "v(vdd)": 1.8 + 0 * time}
-    for node in ("xpump.mid", "xpump.well", "xpump.pw"):
-        vectors[f"v({node})"] = 0 * time + (3.0 if node.endswith("well") else 0.0)
-    write_raw(tmp_path / "pump.raw", vectors)
-    done = run([str(tmp_path / "pump.raw"), "--netlist", str(tmp_path / "run.sp"), "--within", "xpump.xh",
-                "--window", "all", "0", "2e-6"])
+    files = pump_case(tmp_path, cases, lambda time: 1.0 + 0 * time)
+    done = run(files + ["--within", "xpump.xh", "--window", "all", "0", "2e-6"])
     assert done.returncode == 0, done.stderr
     assert "all_hv_max_v = " in done.stdout
     assert "lv_max_v" not in done.stdout
