@@ -355,3 +355,8 @@ An NMOS in the substrate now joins PG and CT while its gate is high. It conducts
 The first cut took its gate from ENB. The leak testbench at ff_hot then read 768 nA. Its 10 us step cap let one 0.6 us step cross the moment the latch lets go, and EN fell while RST was still high, so the reset conducted from the input. The same deck at a 0.2 us cap showed the designed order, RST falling before EN, and a 126 nA peak, which is 6.6 fC of displacement current as ENB rose in 70 ns. ENB's trunk had been stretched across the input, CB and CT stubs to reach the new device. A local inverter with a short trunk still coupled 3.6 fF into CT and PG and read 183 nA, and one with a 32 fF load read 84 nA. PGE now rises through an 8 um long PMOS into a 128 fF MIM to VDD, over about 400 ns, and the MIM lifts it with a supply ramp. The leak, restart and static testbenches now cap the step at 0.5 us.
 
 After ramps of 1 us and 100 us, with the clock running or started 10 us later and VIN at 0 V or 3.5 V, no junction of the sampler now passes 0.289 V once VDD is up at ff_hot, and the pump stays within 0.276 V (powerup testbench, extracted core and shifter, outside CI). The worst junction is the feedback NMOS's p-well over PG early in the second track, at 0.282 to 0.289 V. The peak input current in the leak testbench rose from 10.1 to 30.0 nA, the displacement of PGE's and DLY's edges when the latch lets go at about 19 ms.
+
+THD at ff_hot read from an unconverged deck
+-------------------------------------------
+
+The thd deck of the CI run of commit 46468a8 at ff_hot read -80.79 dB at reltol 1e-4, -81.87 dB at 1e-5 and -82.83 dB at 1e-6 (extracted core and shifter, outside CI), so the 1e-4 figure in the CI table misses the project's 1 dB test and the 1e-5 figure passes it by 0.96 dB. At tt and ss_cold the same check moved THD by 0.20 and 0.17 dB. The row is met at every tolerance, so the project's reltol stays at 1e-4 for CI time, and the documents quote the 1e-5 figure beside the CI figure.

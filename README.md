@@ -11,7 +11,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit a4f26ad on 2026-12-25, with an empty HOME, in 22.3 minutes on an otherwise idle machine. Later commits change only documents and plots. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). No THD or settling figure of commit a4f26ad was rerun at 1e-5, so those figures are not shown converged on this revision. THD moved from -85.08 dB on commit c32116f to -84.26 dB here at tt, and from -82.77 to -80.79 dB at ff_hot.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit a4f26ad on 2026-12-25, with an empty HOME, in 22.3 minutes on an otherwise idle machine. Later commits change only documents and plots. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The thd and settle decks of the CI run of commit 46468a8, whose netlists are those of a4f26ad, were rerun outside CI at tighter tolerances. At reltol 1e-5 THD read -84.06 dB at tt and -82.24 dB at ss_cold, 0.20 and 0.17 dB from the table, so those figures are shown converged. At ff_hot it read -81.87 dB at 1e-5 and -82.83 dB at 1e-6, so the table's -80.79 dB is not converged, and -81.87 dB is, by 0.96 dB against the 1 dB test. The settling error read 0.287 mV at 1e-5 as at 1e-4, with the held value within 1 uV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
