@@ -26,10 +26,13 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 .save v(xdut.xpump.plate_gnp) v(xdut.xpump.plate_gnq) v(xdut.xpump.plate_gpp) v(xdut.xpump.plate_gpq)
 .save v(xdut.xpump.nor_p) v(xdut.xpump.nor_q) v(xdut.xpump.nand_p) v(xdut.xpump.nand_q)
 .save v(xdut.xpump.plate_pb) v(xdut.xpump.plate_wp) v(xdut.xpump.plate_wq) v(xdut.xpump.npwp)
-.save v(xdut.xpump.wp) v(xdut.xpump.wq) v(xdut.xpump.kick) v(xdut.xpump.nk) v(xdut.xpump.nor_q0)
+.save v(xdut.xpump.wp) v(xdut.xpump.wq) v(xdut.xpump.kick) v(xdut.xpump.nk) v(xdut.xpump.nkl) v(xdut.xpump.nkk) v(xdut.xpump.nws) v(xdut.xpump.nns) v(xdut.xpump.rel3) v(xdut.xpump.nks) v(xdut.xpump.nor_q0)
+.save v(xdut.xpump.kick2) v(xdut.xpump.kick2b) v(xdut.xpump.nk2) v(xdut.xpump.nk3) v(xdut.xpump.nk4) v(xdut.xpump.nk5) v(xdut.xpump.nk6) v(xdut.xpump.nk7) v(xdut.xpump.nw2) v(xdut.xpump.rel2) v(xdut.xpump.rel2b) v(xdut.xpump.vtx) v(xdut.xpump.wtx) v(xdut.xpump.wqx) v(xdut.xpump.pwx)
 .save v(xdut.xpump.flyb) v(xdut.xpump.nwell1) v(xdut.xpump.hn)
 .save v(xdut.xpump.act) v(xdut.xpump.actb) v(xdut.xpump.run) v(xdut.xpump.ndp) v(xdut.xpump.pdb)
-.save v(xdut.xpump.run2) v(xdut.xpump.run2s) v(xdut.xpump.up)
+.save v(xdut.xpump.run2) v(xdut.xpump.run2s) v(xdut.xpump.r2m) v(xdut.xpump.up) v(xdut.xpump.dn) v(xdut.xpump.upd)
+.save v(xdut.xpump.arm) v(xdut.xpump.armb) v(xdut.xpump.akp) v(xdut.xpump.rel)
+.save v(xdut.xpump.tm) v(xdut.xpump.tms) v(xdut.xpump.tm1) v(xdut.xpump.tm2) v(xdut.xpump.tm3) v(xdut.xpump.tm4)
 .save v(xdut.xpump.flyp) v(xdut.xpump.flyq) v(xdut.xpump.nwell2) v(xdut.xpump.pw2)
 .save v(xdut.xpump.gnp) v(xdut.xpump.gnq) v(xdut.xpump.gpp) v(xdut.xpump.gpq) v(xdut.xpump.hp)
 .tran 1n 3.031m 0 1u

@@ -164,3 +164,8 @@ Later findings
      - minor
      - The documents say so beside the figure.
      - model_sndr (stretch), read with that caveat
+   * - P6
+     - In a long stop VTAP decays, the pump's first-track flag leaks to mid-rail, and its inverter draws up to 16 uA at ff_hot.
+     - serious
+     - The flag is latched once armed and reset to idle when VTAP decays.
+     - static_long_stop (ff_hot)

@@ -95,6 +95,7 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | stress | 3.5 V from the first clock edge, full-scale steps both ways at track edges, then the sine | lv_max_v, hv_max_v, forward_max_v, iin_startup_ua |
 | leak | 0 V sampled, input to 3.5 V, CLK held low for 40 ms while VPUMP decays | iin_na (the peak), iin_mean_na |
 | static | every node from 0 V, VDD ramped in 10 us with CLK held low and VIN at 1.5 V, 20 clocks from 60 us, VIN stepped to 3.5 V in hold, then CLK held low for 40 ms; the clock buffer on its own supply | idle_ua (VDD current 50 to 60 us), stop_ua (the last millisecond of the stop) |
+| stop | as static, but CLK held low for 0.5 s; the VDD current's mean over every 10 ms window of the stop, 1 ms apart | stop_max10_ua (the largest of those means), end_ua (the last millisecond) |
 | settle | 0 V sampled, step to 3.5 V in hold | error_mv at the next CLK fall |
 | pump | whole circuit from the first clock edge | vpump_min_v, vpump_max_v, settle_us |
 | feedthrough | 476.5625 kHz full-scale sine in hold | feedthrough_db |
@@ -106,16 +107,18 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | restart | 0 V sampled, input to 3.5 V, CLK held low for 40 ms, then 30 more clocks; every junction read by `junction_windows.py` | iin_stop_na, restart_error_mv, stop_forward_v, restart_forward_v (run outside CI, as no row uses it) |
 | model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
-All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
+All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The stop testbench caps the step at 5 us, which the millisecond-scale decay of its half-second stop allows. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot (static testbench in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI). That testbench stops the clock for 40 ms with VIN at 3.5 V, by which time VPUMP has reached its floor near 1.5 V and nothing switches any more. A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop the sampler tracks again from the third cycle, but the first edge forward-biases a junction in the pump by 0.941 V at ff_hot (restart testbench on commit 66fa4f8, `signoff sim signoff/sampler.toml restart --corner ff_hot`, outside CI), so a restart after a long stop is not yet safe and stands in `signoff/pending`.
+You may stop the clock in hold for as long as you like. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.45 s at tt, the pump returns to its power-up state, with every node tied to VDD, and the next clock starts it as after a power-up. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop in hold averages more than about 0.03 uA (static and stop testbenches in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI).
+
+A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop at ff_hot the pump restarts from its power-up state, and no junction passes 0.284 V (restart testbench, outside CI). Between the two, before the pump has returned to its power-up state, the first edge of a restart forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, outside CI), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.45 s at tt, with this revision. That case stands in `signoff/pending`.
 
 After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge, and the core joins the gate PMOS's gate to its well until its first reset, so at ff_hot no junction passes 0.3 V once VDD is up, with the clock running through the ramp or started 10 us later and VIN at 0 V or 3.5 V (powerup testbench in the CI run named under Results). After a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so that case stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the 1.8 V stress of the clock generator from the operating point and after a power-up, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a long clock stop, the pump after a fast supply ramp at tt and ss_cold, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met, with the figure reached, and every part that is not finished: the shifter's charge per hold edge, the 1.8 V stress of the clock generator from the operating point and after a power-up, the planted p-well fault, which the design tolerates, the failures at the crossings, the restart after a clock stop that ends before the pump has returned to its power-up state, the pump after a fast supply ramp at tt and ss_cold, its first hold edge at ss_cold, and the falling-input case of the design review (`doc/design_review.rst`). `doc/failures.rst` keeps the design failures met so far, with their causes and fixes.
