@@ -24,8 +24,8 @@ xdac vout 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 .save v(xdut.xpump.act) v(xdut.xpump.actb) v(xdut.xpump.up) v(xdut.xpump.run) v(xdut.xpump.run2)
 .save v(xdut.xpump.nwell1) v(xdut.xpump.nwell2) v(xdut.xpump.dn) v(xdut.xpump.arm) v(xdut.xpump.tm)
 
-* The stop begins at the last CLK fall, at 79.25 us, and the step is capped at
-* 5 us, which the milliseconds of the decay allow
+* The stop begins at the last CLK fall, at 79.25 us. The step is capped at 5 us,
+* and a 1 us cap moved the largest 10 ms mean by 0.3% at ff_hot.
 .tran 10n 500.08m 0 5u uic
 
 .control

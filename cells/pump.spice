@@ -113,8 +113,8 @@ cwire_dn dn VSS 2f
 cwire_upd upd VSS 1f
 
 * Arm the keeper and the release after start-up
-* tm charges from the first track on, so arm rises about 15 us (ff_hot) to
-* 60 us (ss_cold) later, once VTAP is up at every corner, and falls with actb.
+* tm charges from the first track on, so arm rises about 14 us (ff_hot) to
+* 51 us (ss_cold) later, once VTAP is up at every corner, and falls with actb.
 * A stop before then releases act as soon as arm rises, and at the operating
 * point arm and dn are both high, so act can only sit at 0 V there.
 XMTC1 tm1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five in series pass about 80 nA at ff_hot and 20 nA at ss_cold

@@ -359,20 +359,22 @@ After ramps of 1 us and 100 us, with the clock running or started 10 us later an
 THD at ff_hot read from an unconverged deck
 -------------------------------------------
 
-The thd deck of the CI run of commit 46468a8 at ff_hot read -80.79 dB at reltol 1e-4, -81.87 dB at 1e-5 and -82.83 dB at 1e-6 (extracted core and shifter, outside CI), so the 1e-4 figure in the CI table misses the project's 1 dB test and the 1e-5 figure passes it by 0.96 dB. At tt and ss_cold the same check moved THD by 0.20 and 0.17 dB. The row is met at every tolerance, so the project's reltol stays at 1e-4 for CI time, and the documents quote the 1e-5 figure beside the CI figure.
+The thd deck of the CI run of commit 46468a8 at ff_hot read -80.79 dB at reltol 1e-4, -81.87 dB at 1e-5 and -82.83 dB at 1e-6 (extracted core and shifter, outside CI), so the 1e-4 figure in the CI table misses the project's 1 dB test and the 1e-5 figure passes it by 0.96 dB. At tt and ss_cold the same check moved THD by 0.20 and 0.17 dB. The row is met at every tolerance, so the project's reltol stays at 1e-4 for CI time, and the documents quoted the 1e-5 figure beside the CI figure. On commit ccccadb the thd decks of the clean-clone CI run moved by 0.36, 0.33 and 0.51 dB at tt, ss_cold and ff_hot at 1e-5, so its figures are shown converged.
 
 First-track flag left mid-rail in a long stop
 ---------------------------------------------
 
-act, the pump's first-track flag, was held through a stopped clock by its 128 fF MIM and by an NMOS follower from VDD whose gate, up, followed VTAP only while VTAP stood a threshold over VDD. As VTAP decayed, up fell, the follower let go, and act leaked down to about 1 V, where its inverter conducts from VDD to VSS. The stop testbench (a 10 us supply ramp, 20 clocks, then CLK held low for 0.5 s with VIN at 3.5 V) read 10.58 uA as the largest 10 ms mean of VDD's current at ff_hot on the old pump (schematic pump, extracted core and shifter, outside CI). The static testbench's 40 ms stop ended before act moved.
+act, the pump's first-track flag, was held through a stopped clock by its 128 fF MIM and by an NMOS follower from VDD whose gate, up, followed VTAP only while VTAP stood a threshold over VDD. As VTAP decayed, up fell, the follower let go, and act leaked down to about 1 V, where its inverter conducts from VDD to VSS. The stop testbench (a 10 us supply ramp, 20 clocks, then CLK held low for 0.5 s with VIN at 3.5 V) read 10.58 uA as the largest 10 ms mean of VDD's current at ff_hot on the old pump, and the same testbench run to 1.5 s at tt read 0.113 uA, with act left at 1.01 V at the end (schematic pump, extracted core and shifter, outside CI). The static testbench's 40 ms stop ended before act moved.
 
-act is now held at VDD by a keeper once arm is high, and it is released to its power-up state when VTAP has decayed, so it sits at a rail through a stop of any length. up has a wide reset NMOS whose leakage takes it down once VTAP is under VDD plus a threshold, and dn, up's inverse on VTAP, pulls up down through an NMOS that arm enables, so up and dn snap over and draw their crossing current from VTAP. When dn rises, an NMOS pair pulls act to 0 V against the weak keeper, and the pump returns to its idle state, from which the next clock starts it as after a power-up. The wide reset drains VTAP faster in a stop, so the release comes about 26 ms into a stop at ff_hot and 0.45 s at tt.
+act is now held at VDD by a keeper once arm is high, and it is released to its power-up state when VTAP has decayed, so it sits at a rail through a stop of any length. up has a wide reset NMOS whose leakage takes it down once VTAP is under VDD plus a threshold, and dn, up's inverse on VTAP, pulls up down through an NMOS that arm enables, so up and dn snap over and draw their crossing current from VTAP. When dn rises, an NMOS pair pulls act to 0 V against the weak keeper, and the pump returns to its idle state, from which the next clock starts it as after a power-up. The wide reset drains VTAP faster in a stop, so the release comes about 26 ms into a stop at ff_hot and 0.36 s at tt.
 
 These attempts failed on the way (stop, pump_startup, restart and powerup testbenches at ff_hot unless named otherwise, schematic pump, extracted core and shifter, outside CI; the restart deck shortened to a 30 ms stop):
 
-- arm was first set when dn fell during start-up. After one clock VTAP stopped short of the threshold, arm stayed low and act stayed on its capacitor, and a stop after one clock read 0.344 uA over its first 10 ms as act drifted. arm now comes from a timer that charges 1.35 pF through five 20 um PMOS from the first track, so it rises about 15 us after the first track at ff_hot, and a stop before VTAP is up is released then.
+- arm was first set when dn fell during start-up. After one clock VTAP stopped short of the threshold, arm stayed low and act stayed on its capacitor, and a stop after one clock read 0.344 uA over its first 10 ms as act drifted. arm now comes from a timer that charges 1.35 pF through five 20 um PMOS from the first track, so it rises about 14 us after the first track at ff_hot, 23 us at tt and 51 us at ss_cold (pump_startup testbench), and a stop before VTAP is up is released then.
 - Long switches kicked their neighbours. The timer's switch first sat at the top of its chain, and actb's fall turned the long channels on at once and kicked the node under them to -2.86 V. Long switches under kick and kick2 kicked their middle nodes to -0.36 and -0.56 V. Each slow path is now a short switch over always-on long NMOS or PMOS, whose gates never move.
 - The release first lowered every actb-gated plate and turned every tie on at once, while the stage 2 well still stood at 3.3 V. plate_wp's fall dragged the well down through its selector, kick followed through XCK, and gpq rose 0.675 V over the well. VPUMP's tie lifted VPUMP, and the level shifter's outputs with it, by a threshold in tens of nanoseconds, and the input drew a 309 nA peak (leak testbench). Stage 2 is now released in order. run2 falls slowly through a slow copy of kick's logic, kick2, and the ties of the nodes in the well act first. The ties of the well, wp, wq and the p-well wait for a later, slower signal, nw2, since the well's selectors join it to wp and wq, and a p-well tied from flyq rose 0.33 V over flyp. kick, plate_wp and plate_gnq then fall through weak pull-downs, VPUMP is lifted by a weak tie before its strong one is enabled, and the release's last signal, rel3, turns on strong holds on the three plates.
 - The weak pull-downs alone let a 1 us supply ramp couple kick, kick2, plate_wp and plate_gnq up by 0.4 to 0.7 V, and the first edge then forward-biased the p-well against wp by 0.49 V and VDD against hn by 0.66 V (powerup testbench, clock running). Each now has a strong hold in hold that a supply ramp carries up through a MIM to VDD.
 - With the release in place, the pump_startup testbench at ss_cold reads 0.309 V, VDD over hn at the first hold edge, against 0.262 V before, since hn's lift at the first track is 0.1 V lower while run2 rises later. A PMOS lifting run2's pull-down source with kick2b, so run2 lets go sooner, raised the restart after a release to 0.625 V (restart testbench with a 30 ms stop), and the same PMOS gated by ckb1b forward-biased the pull-down's own p-well by 0.83 V (pump_startup testbench at ss_cold). Neither was kept, and the case stands in `signoff/pending`.
 - actb's fast rise on a release kicked three floating series nodes past their rails: pdb 0.42 V over VDD, ndp 0.28 V under VSS and the keeper's middle node 0.43 V over VDD. MIMs now hold all three.
+
+With the final pump the stop testbench reads 0.030 uA at ff_hot, the static testbench 0.020 uA after the ramp and 0.011 uA at the end of its 40 ms stop, the leak testbench a 30.0 nA peak, and the powerup testbench at most 0.288 V over the sampler and 0.285 V in the pump (clean-clone CI run of commit ccccadb, extracted core and shifter). On the same commit, outside CI: a stop after one clock reads 0.025 uA at ff_hot, and a 1.5 s stop at tt 0.0096 uA, with act released 0.36 s into it; a 1 us step cap moves the stop testbench's figure by 0.3%; the restart after a 40 ms or 0.5 s stop at ff_hot reads 0.284 V, and after a 20 ms stop, before the release, 0.862 V; the pump_startup testbench reads 0.284, 0.238 and 0.309 V at start-up at ff_hot, tt and ss_cold, and 0.213, 0.196 and 0.207 V on the restart after 3 ms.

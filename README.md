@@ -11,42 +11,43 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit a4f26ad on 2026-12-25, with an empty HOME, in 22.3 minutes on an otherwise idle machine. Later commits change only documents and plots. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The thd and settle decks of the CI run of commit 46468a8, whose netlists are those of a4f26ad, were rerun outside CI at tighter tolerances. At reltol 1e-5 THD read -84.06 dB at tt and -82.24 dB at ss_cold, 0.20 and 0.17 dB from the table, so those figures are shown converged. At ff_hot it read -81.87 dB at 1e-5 and -82.83 dB at 1e-6, so the table's -80.79 dB is not converged, and -81.87 dB is, by 0.96 dB against the 1 dB test. The settling error read 0.287 mV at 1e-5 as at 1e-4, with the held value within 1 uV.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit ccccadb on 2026-12-25, with an empty HOME, in 18.3 minutes while other simulations ran beside it. Later commits change only documents, plots and comments. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The thd and settle decks of this CI run were rerun outside CI at reltol 1e-5. THD read -84.01, -82.22 and -81.87 dB at tt, ss_cold and ff_hot, 0.36, 0.33 and 0.51 dB from the table, so the table's THD figures are shown converged, and the settling error read 0.287 mV, as at 1e-4.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -80.786 | dB | ff_hot | -84.262 | -80.786 | met, core and shifter extracted |
-| THD of the held samples at typical | at most -62 | -84.262 | dB | tt | -84.262 | -84.262 | met, core and shifter extracted |
+| THD of the held samples, 0.1 to 3.5 V at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s | at most -62 | -81.358 | dB | ff_hot | -84.367 | -81.358 | met, core and shifter extracted |
+| THD of the held samples at typical | at most -62 | -84.367 | dB | tt | -84.367 | -84.367 | met, core and shifter extracted |
 | Switch gate-source voltage while tracking, least over 0 to 3.5 V | at least 1.3 | 1.431 | V | ss_cold | 1.431 | 1.431 | met, core and shifter extracted |
-| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4305 | V | ss_cold sample 5 | 1.4305 | 1.4316 | met, core and shifter extracted |
+| Switch gate-source voltage while tracking, under mismatch | at least 1.3 | 1.4299 | V | ss_cold sample 1 | 1.4299 | 1.4316 | met, core and shifter extracted |
 | Share of the boost capacitor's voltage that reaches the gate, least over 0 to 3.5 V | at least 0.85 | 0.8676 |  | ff_hot | 0.8676 | 0.8901 | met, core and shifter extracted |
 | Highest voltage across any two terminals of a 1.8 V device | at most 1.98 | 1.9805 | V | ff_hot | 1.9805 | 1.9805 | missed, core and shifter extracted |
-| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.3545 | V | ff_hot | 5.3545 | 5.3545 | met, core and shifter extracted |
-| Largest forward bias of any junction | at most 0.3 | 0.276 | V | ff_hot | 0.276 | 0.276 | met, core and shifter extracted |
-| Input pin current with the switch held off at 3.5 V | at most 50 | 30.026 | nA | ff_hot | 30.026 | 30.026 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 5 V device | at most 5.5 | 5.3542 | V | ff_hot | 5.3542 | 5.3542 | met, core and shifter extracted |
+| Largest forward bias of any junction | at most 0.3 | 0.2842 | V | ff_hot | 0.2842 | 0.2842 | met, core and shifter extracted |
+| Input pin current with the switch held off at 3.5 V | at most 50 | 30.041 | nA | ff_hot | 30.041 | 30.041 | met, core and shifter extracted |
 | Track-phase error after a 0 to 3.5 V step | at most 0.85 | 0.287 | mV | ss_cold | 0.287 | 0.287 | met, core and shifter extracted |
-| Average supply current at 1 MS/s | at most 20 | 10.824 | uA | tt | 10.824 | 10.824 | met, core and shifter extracted |
-| Pump output while the level shifter switches | at least 4.2 | 4.3022 | V | ss_cold | 4.3022 | 4.3022 | met, core and shifter extracted |
-| Pump start-up, from the first clock edge | at most 20 | 14.366 | us | ss_cold | 9.3076 | 14.366 | met, core and shifter extracted |
-| Model THD of the test signal | at most -62 | -84.593 | dB | tt | -84.593 | -84.593 | met, core and shifter extracted |
-| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.57 | dB | tt | 81.57 | 81.57 | met, core and shifter extracted (stretch); the model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR |
+| Average supply current at 1 MS/s | at most 20 | 10.979 | uA | tt | 10.979 | 10.979 | met, core and shifter extracted |
+| Pump output while the level shifter switches | at least 4.2 | 4.3054 | V | ss_cold | 4.3054 | 4.3054 | met, core and shifter extracted |
+| Pump start-up, from the first clock edge | at most 20 | 12.359 | us | ss_cold | 9.3078 | 12.359 | met, core and shifter extracted |
+| Model THD of the test signal | at most -62 | -84.762 | dB | tt | -84.762 | -84.762 | met, core and shifter extracted |
+| Model SNDR at 476.5625 kHz, long record | at least 62 | 81.647 | dB | tt | 81.647 | 81.647 | met, core and shifter extracted (stretch); the model takes the sampling instant as fixed, and on the transistors the distortion at 476.5625 kHz is much larger than the model's, so this figure overstates the circuit's SNDR |
 | Hold feedthrough of a full-scale 476.5625 kHz input | at most -66 | -54.89 | dB | ff_hot | -54.89 | -54.89 | missed, core and shifter extracted (stretch) |
-| Highest switch gate voltage while holding | at most 0.2 | 0.00078305 | V | ff_hot | 0.00025415 | 0.00078305 | met, core and shifter extracted |
-| Highest pump output | at most 5.45 | 5.3213 | V | ff_hot | 5.3213 | 5.3213 | met, core and shifter extracted |
-| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4923 | uA | ff_hot | 2.4923 | 2.4923 | met, core and shifter extracted |
-| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.2118 | V | ff_hot | 0.2118 | 0.2118 | met, core and shifter extracted |
-| Largest forward bias of any junction once VDD is up, after a ramp from 0 V with the clock started 10 us later or running, the input at 0 V or 3.5 V | at most 0.3 | 0.2882 | V | ff_hot clock_wait=-1u ramp=1u vin=0 | 0.2567 | 0.2882 | met, core and shifter extracted |
-| Highest voltage across any two terminals of a 1.8 V device once VDD is up, after the same ramps | at most 1.98 | 1.9805 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 1.9804 | 1.9805 | missed, core and shifter extracted |
-| Largest forward bias in the pump once VDD is up, after the same ramps | at most 0.3 | 0.276 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 0.2567 | 0.276 | met, core and shifter extracted |
-| VDD current with CLK held low after a power-up, before the first clock | at most 0.1 | 0.018879 | uA | ff_hot | 0.018879 | 0.018879 | met, core and shifter extracted |
-| VDD current at the end of a 40 ms stop in hold with the input at 3.5 V | at most 0.1 | 0.021339 | uA | ff_hot | 0.021339 | 0.021339 | met, core and shifter extracted |
-| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.725 | mV | ff_hot | 75.475 | 80.725 | met, core and shifter extracted |
-| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36954 | pC | ff_hot | 0.29805 | 0.36954 | missed, core and shifter extracted |
-| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.22 | ns | ss_cold | 23.74 | 86.22 | met, core and shifter extracted |
+| Highest switch gate voltage while holding | at most 0.2 | 0.0007831 | V | ff_hot | 0.00025429 | 0.0007831 | met, core and shifter extracted |
+| Highest pump output | at most 5.45 | 5.3209 | V | ff_hot | 5.3209 | 5.3209 | met, core and shifter extracted |
+| Input current averaged over start-up with the input at 3.5 V | at most 10 | 2.4922 | uA | ff_hot | 2.4922 | 2.4922 | met, core and shifter extracted |
+| Largest forward bias in the pump on restart after 3 ms with the clock stopped | at most 0.3 | 0.2127 | V | ff_hot | 0.2127 | 0.2127 | met, core and shifter extracted |
+| Largest forward bias of any junction once VDD is up, after a ramp from 0 V with the clock started 10 us later or running, the input at 0 V or 3.5 V | at most 0.3 | 0.288 | V | ff_hot clock_wait=10u ramp=1u vin=0 | 0.2612 | 0.288 | met, core and shifter extracted |
+| Highest voltage across any two terminals of a 1.8 V device once VDD is up, after the same ramps | at most 1.98 | 1.9805 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 1.9805 | 1.9805 | missed, core and shifter extracted |
+| Largest forward bias in the pump once VDD is up, after the same ramps | at most 0.3 | 0.2847 | V | ff_hot clock_wait=10u ramp=100u vin=0 | 0.2601 | 0.2847 | met, core and shifter extracted |
+| VDD current with CLK held low after a power-up, before the first clock | at most 0.1 | 0.01982 | uA | ff_hot | 0.01982 | 0.01982 | met, core and shifter extracted |
+| VDD current at the end of a 40 ms stop in hold with the input at 3.5 V | at most 0.1 | 0.010924 | uA | ff_hot | 0.010924 | 0.010924 | met, core and shifter extracted |
+| Largest 10 ms mean of VDD current through a 0.5 s stop in hold with the input at 3.5 V | at most 0.1 | 0.03004 | uA | ff_hot | 0.03004 | 0.03004 | met, core and shifter extracted |
+| LSO over VPUMP in hold while full-scale input steps kick the lift PMOS | at most 200 | 80.732 | mV | ff_hot | 75.57 | 80.732 | met, core and shifter extracted |
+| Charge the level shifter takes from VPUMP on the hold edge | at most 0.2 | 0.36949 | pC | ff_hot | 0.29765 | 0.36949 | missed, core and shifter extracted |
+| Sampling instant after the clock fall, from a fit of the held samples | at most 100 | 86.23 | ns | ss_cold | 23.74 | 86.23 | met, core and shifter extracted |
 | Non-overlap from the fall of TRK to the rise of HLD | at least 2 | 31.18 | ns | ff_hot | 31.18 | 52.7 | met, core and shifter extracted |
 | Non-overlap from the fall of HLD to the rise of TRK | at least 2 | 6.95 | ns | ss_cold | 6.95 | 20.54 | met, core and shifter extracted |
 | Rise of BGND after the switch gate has fallen | at least 5 | 21.08 | ns | ff_hot | 21.08 | 30.78 | met, core and shifter extracted |
-| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -81.579 | dB | ff_hot | -84.593 | -81.579 | met, core and shifter extracted |
+| Model THD of the test signal at each corner, beside the transistors' thd | at most -62 | -80.351 | dB | ff_hot | -84.762 | -80.351 | met, core and shifter extracted |
 
 The datasheet (doc/datasheet.rst) gives these figures per corner for an integrator, and doc/crossings.rst gives the crossings of the ranges.
 
@@ -107,15 +108,15 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | restart | 0 V sampled, input to 3.5 V, CLK held low for 40 ms, then 30 more clocks; every junction read by `junction_windows.py` | iin_stop_na, restart_error_mv, stop_forward_v, restart_forward_v (run outside CI, as no row uses it) |
 | model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
-All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The stop testbench caps the step at 5 us, which the millisecond-scale decay of its half-second stop allows. The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
+All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The stop testbench caps the step at 5 us through its half-second stop, and a 1 us cap moved its figure by 0.3% at ff_hot (commit ccccadb, outside CI). The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold for as long as you like. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.45 s at tt, the pump returns to its power-up state, with every node tied to VDD, and the next clock starts it as after a power-up. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop in hold averages more than about 0.03 uA (static and stop testbenches in the same run). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI).
+You may stop the clock in hold for as long as you like. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.36 s at tt, the pump returns to its power-up state, with every node tied to VDD, and the next clock starts it as after a power-up. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop in hold averages more than about 0.03 uA (static and stop testbenches in the same run). At tt no 10 ms of a 1.5 s stop averages more than 0.0096 uA, and the stop ends at 0.00027 uA (stop testbench run to 1.5 s on commit ccccadb, outside CI). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI).
 
-A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms stop at ff_hot the pump restarts from its power-up state, and no junction passes 0.284 V (restart testbench, outside CI). Between the two, before the pump has returned to its power-up state, the first edge of a restart forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, outside CI), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.45 s at tt, with this revision. That case stands in `signoff/pending`.
+A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms or a 0.5 s stop at ff_hot the pump restarts from its power-up state, and no junction passes 0.284 V (restart testbench with its 40 ms stop and lengthened to 0.5 s, on commit ccccadb, outside CI). Between the two, before the pump has returned to its power-up state, the first edge of a restart forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, commit ccccadb, outside CI), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.36 s at tt, with this revision. That case stands in `signoff/pending`.
 
 After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge, and the core joins the gate PMOS's gate to its well until its first reset, so at ff_hot no junction passes 0.3 V once VDD is up, with the clock running through the ramp or started 10 us later and VIN at 0 V or 3.5 V (powerup testbench in the CI run named under Results). After a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so that case stands in `signoff/pending`.
 
