@@ -80,7 +80,7 @@ XMAIP actb act VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.
 XMAIN actb act VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCACT act VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 128 fF sets the split
 XMAK1 akp actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the release wins at once
-XMAK2 act armb akp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ next to act, so akp follows act down on a release before actb's rise can lift it
+XMAK2 act armb akp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire_act act VSS 2f
 cwire_actb actb VSS 2f
 cwire_akp akp VSS 1f
@@ -203,8 +203,9 @@ XCW1 nwell1 VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF holds the well 
 * follows nwell1, the highest stage 1 node, while act is high. The ties hold
 * BOOT, flyb, VTAP and nwell1 on VDD while the pump is idle, and are off from
 * the first track until act is released, so they can be strong enough to
-* follow a fast supply ramp. A run that followed VTAP through a PMOS gated by VDD had no
-* pull-down, and a supply ramp left it near 0.76 V with the ties half on.
+* follow a fast supply ramp. A run that followed VTAP through a PMOS gated by
+* VDD had no pull-down, and a supply ramp left it near 0.76 V with the ties
+* half on.
 XMRUN run actb nwell1 nwell1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRDN run actb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage from nwell1 in a stopped clock
 XCRUN run VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ keeps the ties' gate kicks off run
@@ -293,7 +294,7 @@ cwire_nk nk VSS 1f
 * plate_gnq through weak pull-downs against ties that hold the well, wp and
 * gnq. rel3 comes last and turns on their strong holds, which keep them low
 * through a supply ramp.
-XPK3 kick2 ckb1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts kick2 as fast as XPK1 lifts the kick, so the ties let go of the well and hn at once
+XPK3 kick2 ckb1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts kick2 about as fast as XPK1 lifts the kick, so the ties let go with the kick
 XPK4 kick2 actb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK3 kick2 ckb1b nk2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNK4 nk2 actb nk3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -65,7 +65,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit ccccadb on 2026-12-25 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent. The run's thd decks, rerun at reltol 1e-5 outside CI, read -84.01, -82.22 and -81.87 dB at tt, ss_cold and ff_hot, within 0.51 dB of the table, and its settling deck read 0.287 mV, as at 1e-4, so those figures are shown converged.
+The figures below come from the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit ccccadb on 2026-12-25 (the run named in the README), at ss_cold (ss, 1.62 V, -40 C, R and C high), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 85 C, R and C low). "Extracted" means the core and the level shifter were simulated from their extracted layouts and the clock generator, pump and hold capacitor from their schematics; "model" means the Python model. Rows that the specification judges at one corner were run at that corner only. The test signal is a 0.1 to 3.5 V sine at 54.6875 kHz through 1 kohm, 128 samples at 1 MS/s. The noise is an estimate from kT/C and .noise, since ngspice's transient devices are silent. The run's thd decks, rerun at reltol 1e-5 outside CI on the same netlists, read -84.01, -82.22 and -81.87 dB at tt, ss_cold and ff_hot, within 0.51 dB of the table, and its settling deck read 0.287 mV, as at 1e-4, so those figures are shown converged.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ Special cases
 
 **Falling input in track.** BODY follows VIN only from below, so an input that falls fast while the switch tracks leaves BODY above VIN. At ff_hot a full-scale fall through 1 kohm forward-biases the p-well against VIN by 0.557 V in 1 ns, 0.538 V in 10 ns and 0.445 V in 100 ns, while with a 1 us fall no core junction passes 0.192 V (falling testbench on commit 62feba5, extracted core and shifter, outside CI). You must keep full-scale falls in track to 1 us or slower.
 
-**Clock stopped.** You may hold CLK low in hold for as long as you like. The pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.36 s at tt, the pump's first-track flag is released and the pump returns to its power-up state, with every node tied to VDD. The sampler then draws 0.011 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop averages more than 0.030 uA (stop testbench, CI run above). At tt no 10 ms of a 1.5 s stop averages more than 0.0096 uA (stop testbench run to 1.5 s on commit ccccadb, outside CI). After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench), and after a 40 ms or 0.5 s stop it starts as after a power-up, within 0.284 V at ff_hot (restart testbench on commit ccccadb, outside CI). A restart between the two, before the pump has returned to its power-up state, forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, commit ccccadb, outside CI), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.36 s at tt, with this revision.
+**Clock stopped.** You may hold CLK low in hold for as long as you like. The pump's output decays, and after about 18 ms at ff_hot the level shifter's latch lets go. The core's bottom-plate reset ends early in each hold and is not armed again by the input once it has ended, and the reset buffer falls before the decaying latch can re-arm it, so no path from VIN to ground opens. The leak testbench (CLK low for 40 ms, VIN at 3.5 V) gives the peak input current in the table above; the rest of that peak is displacement current of the core's sense logic when the latch lets go. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.36 s at tt (stop testbench, the runs named below), the pump's first-track flag is released and the pump returns to its power-up state, with every node tied to VDD. The sampler then draws 0.011 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop averages more than 0.030 uA (stop testbench, CI run above). At tt no 10 ms of a 1.5 s stop averages more than 0.0096 uA (stop testbench run to 1.5 s on commit ccccadb, outside CI, schematic pump with the core and shifter extracted). After a 3 ms stop the pump restarts with every junction within 0.3 V (pump_startup testbench), and after a 40 ms or 0.5 s stop it starts as after a power-up, within 0.284 V at ff_hot (restart testbench on commit ccccadb, outside CI, schematic pump with the core and shifter extracted). A restart between the two, before the pump has returned to its power-up state, forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, commit ccccadb, outside CI, schematic pump with the core and shifter extracted), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.36 s at tt, with this revision.
 
 **Start-up.** VPUMP settles within 12.4 us of the first clock edge at every corner (pump testbench, CI run above), and the input draws 2.49 uA on average over start-up with VIN at 3.5 V (stress testbench, ff_hot). From the operating point on, no junction is forward-biased by more than 0.284 V at ff_hot (stress testbench).
 
@@ -306,9 +306,9 @@ Not met or not run
 - Hold feedthrough (a stretch row): -54.9 dB against -66 dB.
 - The planted p-well fault moves THD only to about -72 dB, on the model and on the transistors, so model_thd_tt does not catch it.
 - At the crossings (doc/crossings.rst) the junction row fails at three 1.62 V crossings and at ff 1.98 V -40 C (0.33 to 0.39 V), the 1.8 V stress reads 1.981 V at three 1.98 V crossings, and the 5 V stress reaches 5.5001 V at ff 1.98 V 85 C with R and C high. The crossings were run without mismatch samples.
-- A restart after a stop of 3 ms up to the pump's return to its power-up state (about 26 ms at ff_hot) forward-biases a pump junction by 0.862 V at ff_hot after 20 ms (restart testbench on commit ccccadb, outside CI).
-- From the operating point at ss_cold, the pump's first hold edge forward-biases VDD over hn by 0.309 V (pump_startup testbench on commit ccccadb, outside CI).
+- A restart after a stop of 3 ms up to the pump's return to its power-up state (about 26 ms at ff_hot) forward-biases a pump junction by 0.862 V at ff_hot after 20 ms (restart testbench on commit ccccadb, outside CI, schematic pump with the core and shifter extracted).
+- From the operating point at ss_cold, the pump's first hold edge forward-biases VDD over hn by 0.309 V (pump_startup testbench on commit ccccadb, outside CI, schematic pump with the core and shifter extracted).
 - After a 1 us supply ramp at tt and ss_cold the pump's junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI).
-- The 1.8 V stress reads 1.9805 V at ff_hot, from the operating point and after a power-up, against 1.98 V. Nodes of the clock generator are kicked about 0.5 mV past a rail by neighbouring edges, and the stress testbench read 1.9805 V at reltol 1e-5 too (outside CI, with the core of commit f4cdf92). The best attempt on the clock generator reached 1.9802 V and was not adopted (doc/failures.rst).
+- The 1.8 V stress reads 1.9805 V at ff_hot, from the operating point and after a power-up, against 1.98 V. Nodes of the clock generator are kicked about 0.5 mV past a rail by neighbouring edges, and the stress and powerup decks of the CI run above read 1.9805 V at reltol 1e-5 too (outside CI, same netlists). The best attempt on the clock generator reached 1.9802 V and was not adopted (doc/failures.rst).
 - A full-scale input fall in track faster than 1 us forward-biases the switch's p-well (falling testbench, outside CI).
 - The area targets (about 4000 um2 for the core, 600 um2 for the shifter) are met by the shifter only.

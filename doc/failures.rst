@@ -377,4 +377,4 @@ These attempts failed on the way (stop, pump_startup, restart and powerup testbe
 - With the release in place, the pump_startup testbench at ss_cold reads 0.309 V, VDD over hn at the first hold edge, against 0.262 V before, since hn's lift at the first track is 0.1 V lower while run2 rises later. A PMOS lifting run2's pull-down source with kick2b, so run2 lets go sooner, raised the restart after a release to 0.625 V (restart testbench with a 30 ms stop), and the same PMOS gated by ckb1b forward-biased the pull-down's own p-well by 0.83 V (pump_startup testbench at ss_cold). Neither was kept, and the case stands in `signoff/pending`.
 - actb's fast rise on a release kicked three floating series nodes past their rails: pdb 0.42 V over VDD, ndp 0.28 V under VSS and the keeper's middle node 0.43 V over VDD. MIMs now hold all three.
 
-With the final pump the stop testbench reads 0.030 uA at ff_hot, the static testbench 0.020 uA after the ramp and 0.011 uA at the end of its 40 ms stop, the leak testbench a 30.0 nA peak, and the powerup testbench at most 0.288 V over the sampler and 0.285 V in the pump (clean-clone CI run of commit ccccadb, extracted core and shifter). On the same commit, outside CI: a stop after one clock reads 0.025 uA at ff_hot, and a 1.5 s stop at tt 0.0096 uA, with act released 0.36 s into it; a 1 us step cap moves the stop testbench's figure by 0.3%; the restart after a 40 ms or 0.5 s stop at ff_hot reads 0.284 V, and after a 20 ms stop, before the release, 0.862 V; the pump_startup testbench reads 0.284, 0.238 and 0.309 V at start-up at ff_hot, tt and ss_cold, and 0.213, 0.196 and 0.207 V on the restart after 3 ms.
+With the final pump the stop testbench reads 0.030 uA at ff_hot, the static testbench 0.020 uA after the ramp and 0.011 uA at the end of its 40 ms stop, the leak testbench a 30.0 nA peak, and the powerup testbench at most 0.288 V over the sampler and 0.285 V in the pump (clean-clone CI run of commit ccccadb, extracted core and shifter). On the same commit, outside CI and with the same netlists: a stop after one clock reads 0.025 uA at ff_hot, and a 1.5 s stop at tt 0.0096 uA, with act released 0.36 s into it; a 1 us step cap moves the stop testbench's figure by 0.3%; the restart after a 40 ms or 0.5 s stop at ff_hot reads 0.284 V, and after a 20 ms stop, before the release, 0.862 V; the pump_startup testbench reads 0.284, 0.238 and 0.309 V at start-up at ff_hot, tt and ss_cold, and 0.213, 0.196 and 0.207 V on the restart after 3 ms.

@@ -11,7 +11,7 @@ The liverail sampler is the input track-and-hold of a diagnostics-monitor SAR on
 ```
 ## Results
 
-The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit ccccadb on 2026-12-25, with an empty HOME, in 18.3 minutes while other simulations ran beside it. Later commits change only documents, plots and comments. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress testbench read the same 1.9805 V at reltol 1e-5 (outside CI, with the core of commit f4cdf92). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The thd and settle decks of this CI run were rerun outside CI at reltol 1e-5. THD read -84.01, -82.22 and -81.87 dB at tt, ss_cold and ff_hot, 0.36, 0.33 and 0.51 dB from the table, so the table's THD figures are shown converged, and the settling error read 0.287 mV, as at 1e-4.
+The table below is the specification table of the `signoff run signoff/sampler.toml` that `.ci/run` made on a clean clone of commit ccccadb on 2026-12-25, with an empty HOME, in 18.3 minutes while other simulations ran beside it. Later commits change only documents, plots and comments. The core and the level shifter were simulated from their extracted layouts (Magic, capacitance only) and the clock generator, pump and hold capacitor from their schematics with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), at reltol 1e-4. signoff labels these figures "on the schematic" because three blocks are schematics; the status column below says which blocks were extracted. The model's rows come from the model (`model/sampler_model.py`), whose parameters come from block runs on the same netlists. The run ended in SIGNOFF OPEN, with the 1.8 V stress from the operating point and after a power-up, the shifter's charge per edge and the planted p-well fault on the pending list, and .ci/run passed. The planted gate-PMOS well fault was caught by junction_forward. The same run signed off the drawn core and shifter in their own configurations (SIGNOFF PASS: DRC clean, LVS match, one row each, and the planted layout slip caught by LVS). The stress deck of this run, and its powerup deck with the 100 us ramp, the clock 10 us later and VIN at 0 V, read the same 1.9805 V at reltol 1e-5 (outside CI, same netlists). On commit 340fca1 the thd testbench at tt moved by 0.66 dB and the settling error by less than 1 uV between reltol 1e-4 and 1e-5, and on commit 1a41425 the model's staircase run moved its THD by 0.22 dB (runs outside CI, see doc/failures.rst). The thd and settle decks of this CI run were rerun outside CI at reltol 1e-5. THD read -84.01, -82.22 and -81.87 dB at tt, ss_cold and ff_hot, 0.36, 0.33 and 0.51 dB from the table, so the table's THD figures are shown converged, and the settling error read 0.287 mV, as at 1e-4.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,15 +108,15 @@ The testbenches in `benches/` are plain ngspice decks that drive the whole circu
 | restart | 0 V sampled, input to 3.5 V, CLK held low for 40 ms, then 30 more clocks; every junction read by `junction_windows.py` | iin_stop_na, restart_error_mv, stop_forward_v, restart_forward_v (run outside CI, as no row uses it) |
 | model | command bench: `model/sampler_model.py` runs its block decks (`model/decks/`) at the corner through the sign-off netlist and predicts THD and SNDR | thd_db, sndr_db, the model's parameters |
 
-All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The stop testbench caps the step at 5 us through its half-second stop, and a 1 us cap moved its figure by 0.3% at ff_hot (commit ccccadb, outside CI). The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
+All transients use gear integration at reltol 1e-4. The leak, static and restart testbenches cap the step at 0.5 us through their 40 ms stops, so the level shifter's latch letting go is resolved; at a 10 us cap one step across it showed a reset that a 0.2 us cap does not. The stop testbench caps the step at 5 us through its half-second stop, and a 1 us cap moved its figure by 0.3% at ff_hot (commit ccccadb, outside CI, schematic pump with the core and shifter extracted). The trapezoidal method stalled for minutes while the level shifter's latch resolved during pump start-up, and the default reltol of 1e-3 left millivolts of error in the held samples (on commit 340fca1 THD at tt moved by 0.66 dB and the settling error by less than 1 uV between 1e-4 and 1e-5, see doc/failures.rst).
 
 ## Operating limits
 
 A full-scale fall of the input during track must take at least 1 us. Faster falls leave the switch's p-well above VIN: at ff_hot a 100 ns fall forward-biases it by 0.445 V, and 10 ns and 1 ns falls by 0.538 and 0.557 V, while with a 1 us fall no core junction passes 0.192 V (`signoff sim signoff/sampler.toml falling --corner ff_hot` on commit 62feba5, extracted core and shifter, outside CI).
 
-You may stop the clock in hold for as long as you like. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.36 s at tt, the pump returns to its power-up state, with every node tied to VDD, and the next clock starts it as after a power-up. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop in hold averages more than about 0.03 uA (static and stop testbenches in the same run). At tt no 10 ms of a 1.5 s stop averages more than 0.0096 uA, and the stop ends at 0.00027 uA (stop testbench run to 1.5 s on commit ccccadb, outside CI). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI).
+You may stop the clock in hold for as long as you like. VPUMP then decays, and after about 18 ms at ff_hot the level shifter's latch lets go, but the core's bottom-plate reset stays off, and the input draws no more than the leak testbench's peak in the CI run named under Results. Once VTAP has decayed to about a threshold over VDD, about 26 ms into the stop at ff_hot and 0.36 s at tt (stop testbench, the runs named below), the pump returns to its power-up state, with every node tied to VDD, and the next clock starts it as after a power-up. With the clock held low, in hold or before the first clock after a power-up, the sampler draws about 0.02 uA from VDD at ff_hot, and no 10 ms of a 0.5 s stop in hold averages more than about 0.03 uA (static and stop testbenches in the same run). At tt no 10 ms of a 1.5 s stop averages more than 0.0096 uA, and the stop ends at 0.00027 uA (stop testbench run to 1.5 s on commit ccccadb, outside CI, schematic pump with the core and shifter extracted). At tt the supply ramp leaves a latch node of the level shifter near 0.7 V with nothing to drive it until the first clock, so the sampler draws 0.18 uA 50 us after the ramp, falling to 3.8 nA at 1 ms as the node leaks down (static testbench run to 3 ms on commit f4cdf92, extracted core and shifter, outside CI).
 
-A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms or a 0.5 s stop at ff_hot the pump restarts from its power-up state, and no junction passes 0.284 V (restart testbench with its 40 ms stop and lengthened to 0.5 s, on commit ccccadb, outside CI). Between the two, before the pump has returned to its power-up state, the first edge of a restart forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, commit ccccadb, outside CI), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.36 s at tt, with this revision. That case stands in `signoff/pending`.
+A restart after a 3 ms stop is checked by the pump_startup testbench and keeps every pump junction within 0.3 V. After a 40 ms or a 0.5 s stop at ff_hot the pump restarts from its power-up state, and no junction passes 0.284 V (restart testbench with its 40 ms stop and lengthened to 0.5 s, on commit ccccadb, outside CI, schematic pump with the core and shifter extracted). Between the two, before the pump has returned to its power-up state, the first edge of a restart forward-biases a junction in the pump by 0.862 V at ff_hot after a 20 ms stop (restart testbench shortened to 20 ms, commit ccccadb, outside CI, schematic pump with the core and shifter extracted), so you should not restart the clock after a stop of 3 ms to 26 ms at ff_hot, or up to 0.36 s at tt, with this revision. That case stands in `signoff/pending`.
 
 After a supply ramp from 0 V in 1 us or 100 us, the pump ties its nodes to VDD until the first clock edge, and the core joins the gate PMOS's gate to its well until its first reset, so at ff_hot no junction passes 0.3 V once VDD is up, with the clock running through the ramp or started 10 us later and VIN at 0 V or 3.5 V (powerup testbench in the CI run named under Results). After a 1 us ramp at tt and ss_cold the clock generator's PCK, low until VDD passes about 1.1 V, starts the pump early and its junctions reach 1.08 V (powerup testbench on commit c32116f, outside CI, schematic pump with the core and shifter extracted), so that case stands in `signoff/pending`.
 
